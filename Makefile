@@ -1,0 +1,42 @@
+SIGNOFF ?= signoff
+TCLSH ?= tclsh
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GENERATED := spice/tamgauge_gain_network.spice benches/op.sp
+
+.PHONY: all netlists check-generated sim bench-tests signoff test clean
+
+all: netlists
+
+# GENERATED NETLISTS
+netlists: $(GENERATED)
+
+spice/tamgauge_gain_network.spice: scripts/gain_network.tcl
+	$(TCLSH) scripts/gain_network.tcl $@
+
+benches/op.sp: scripts/op_bench.tcl spice/tamgauge_ota.spice spice/tamgauge_midrail.spice spice/tamgauge_bias.spice
+	$(TCLSH) scripts/op_bench.tcl $@
+
+# The committed copies must be what the scripts type out.
+check-generated:
+	$(TCLSH) scripts/gain_network.tcl spice/tamgauge_gain_network.spice
+	$(TCLSH) scripts/op_bench.tcl benches/op.sp
+	git diff --exit-code -- $(GENERATED)
+
+# CHANNEL AT TYPICAL
+sim: netlists
+	$(SIGNOFF) sim signoff/tamgauge.toml channel --corner tt
+
+# TESTS AND SIGN-OFF
+bench-tests:
+	$(TCLSH) tests/bench_tests.tcl
+
+signoff: netlists
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: check-generated bench-tests signoff
+
+clean:
+	rm -rf build

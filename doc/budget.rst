@@ -1,0 +1,107 @@
+Budgets
+=======
+
+The channel is budgeted for about 20 uA and for input-referred errors well
+inside the specification's limits. Block figures come from each block's own
+testbench, run on the schematic while the block was designed (these decks are
+not kept in the repository). Channel figures come from
+``signoff run signoff/tamgauge.toml`` on the schematic, at tt unless stated.
+
+Current
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Budget (uA)
+     - First cut at tt (uA)
+     - Where it goes
+   * - tamgauge_ota, each
+     - 7.0
+     - 7.03
+     - 0.5 bias diode, 3.0 tail, 3.5 second stage
+   * - tamgauge_midrail
+     - 3.0
+     - 2.75
+     - 0.5 diode, 2.0 tail, 0.2 divider, the rest the load in R1
+   * - tamgauge_bias
+     - 2.0
+     - 1.50
+     - two core branches of 0.5 uA and the 0.5 uA sourcing leg
+   * - tamgauge_gain_network
+     - 1.0
+     - under 0.1
+     - (vmid - v1)/(R1 + R2) and the signal current in R3 and R4
+   * - channel, supply testbench
+     - 20.0 (limit 40)
+     - 18.3
+     - settled average from vdd after the ramp
+
+The sinking legs of the bias block are counted in the OTAs. The reference is
+PTAT over res_high_po, 0.36 uA at ss_cold and 0.72 uA at ff_hot (bias
+testbench), so every block's current follows it over corners.
+
+Error budget
+------------
+
+Figures are input-referred. Noise is integrated from 0.1 to 10 Hz, offset is
+one sigma from mismatch, and gain error is against 50.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Noise budget (uVrms)
+     - First cut
+     - Offset budget (mV)
+     - First cut
+     - Gain error budget (%)
+   * - OTA2 (weight 1.0)
+     - 1.5
+     - 0.98 (OTA testbench)
+     - 0.7
+     - 0.49 (OTA testbench, 10 seeds)
+     - 0.25
+   * - OTA1 (weight 0.98)
+     - 1.5
+     - 0.98 (OTA testbench)
+     - 0.7
+     - 0.49 (OTA testbench, 10 seeds)
+     - 0.25
+   * - gain network
+     - 0.2
+     - 0.18 (noise testbench, added by hand)
+     - 0.02
+     - e sigma 0.15 % (cmrr testbench, 30 samples)
+     - 0.1
+   * - midrail (vmid error / 50)
+     - 0.4
+     - 0.07 (3.45 uVrms at vmid, midrail testbench)
+     - 0.1
+     - 0.015 (0.75 mV at vmid, midrail testbench, 10 seeds)
+     - 0
+   * - bias
+     - 0.1
+     - not measured apart
+     - 0
+     - 0
+     - 0
+   * - channel, sign-off testbenches
+     - 2.2 (limit 5)
+     - 1.37 (noise), 1.45 at ss_hot
+     - 1.0 (limit 1.5)
+     - 0.66 (offset, 30 samples), 0.68 at ss_hot
+     - -0.29 (gain), -0.58 at ff_hot
+
+Within each OTA the noise splits as 0.66 uVrms from the pair, 0.72 uVrms from
+the degenerated load, 0.06 uVrms from the degeneration resistors and 0.04
+uVrms from the rest (OTA testbench, tt). The noise testbench prints the
+transistors' share (1.358 uVrms at tt), the network's thermal noise (0.179
+uVrms) and the divider's (0.012 uVrms) apart. The last two are added by hand,
+because res_xhigh_po makes no thermal noise in ngspice.
+
+The gain error is carried by OTA1's low DC gain. The first cut has 62.4 dB
+in OTA1 and 89.5 dB in OTA2 with their real loads at tt (op testbench), where
+86 dB was budgeted. The error is still inside the budget at tt and reaches
+-0.58 % at ff_hot.

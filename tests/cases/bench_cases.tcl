@@ -1,0 +1,73 @@
+# Known answers on the ideal stand-ins of tests/cases/ideal_cells.spice.
+# With R4 = 48 units the gain is 49 and the ratio error e = 48/49 - 1 = -2.04 %,
+# so out - vmid = -0.0204 (vmid - 0.5) + 49 vd. At vmid = 0.9 V that is -1.63 %
+# of 0.5 V at zero input, -3.63 % at +10 mV and +0.37 % at -10 mV; at
+# vmid = 0.36 V (ratio 0.2) it is +0.57, -1.43 and +2.57 %.
+
+case channel_worst_positive channel {gain_arm 48} {
+    {error_pct 3.55 3.80} {error_zero_pct -1.75 -1.55}
+    {error_positive_pct -3.80 -3.55} {error_negative_pct 0.25 0.45}
+}
+case channel_worst_negative channel {gain_arm 48 midrail_ratio 0.2} {
+    {error_pct 2.49 2.65} {error_zero_pct 0.49 0.65}
+    {error_positive_pct -1.51 -1.35} {error_negative_pct 2.49 2.65}
+}
+case channel_dead_output channel {ota_transconductance 1e-12} {
+    {error_pct 50 1e6}
+}
+
+case gain_low gain {gain_arm 48} {{error_pct -2.1 -1.9} {gain 48.9 49.1}}
+case gain_high gain {gain_arm 50} {{error_pct 1.9 2.1} {gain 50.9 51.1}}
+
+# -8.16 mV at out over a gain of 49
+case offset_ratio_error offset {gain_arm 48} {{vos_mv -0.177 -0.157} {gain 48.9 49.1}}
+case offset_dead_channel offset {ota_transconductance 1e-12} {{absent vos_mv}}
+
+# GBW over the noise gain of 50
+case ac_single_pole ac {} {{bw_khz 5.8 6.2} {gain 49.9 50.1}}
+case ac_half_gbw ac {ota_transconductance 0.5m} {{bw_khz 2.9 3.1}}
+
+# Second pole at 600 kHz: OTA1 crosses at 268 kHz with 65.9 degrees and
+# OTA2 at 6 kHz with 89.4 degrees; the buffer has one pole, 90 degrees.
+case loop_two_poles loop {ota_pole2 600e3} {
+    {pm_ota1_deg 64.9 66.9} {ugf_ota1_khz 255 281}
+    {pm_ota2_deg 88.9 89.9} {pm_buffer_deg 89.5 90.5}
+}
+case loop_no_crossing loop {ota_transconductance 1e-12} {{fails}}
+
+# The stand-in core follows the ramp, so it settles as the ramp ends at 10 us.
+case startup_ramp startup {} {{settle_us 9.0 10.5}}
+case startup_dead_core startup {core_resistance 1e15} {{absent settle_us}}
+case startup_branch_on startup {start_gate 0} {{absent settle_us}}
+
+# 0.9 uA in each OTA stand-in, 0.9 uA in the midrail's, and the core's
+# (1.8 V - Vgs)/2 MOhm of about 0.6 uA
+case supply_resistive supply {} {{idd_ua 3.1 3.5}}
+case supply_dead_core supply {core_resistance 1e15} {{absent idd_ua}}
+
+# The stand-in network is noisy plain resistors, so ngspice's own figure
+# must equal the one added by hand: 57 nV/rtHz over 9.9 Hz.
+case noise_network_by_hand noise {} {
+    {vn_transistors_uvrms 0.174 0.184} {vn_network_uvrms 0.174 0.184}
+    {vn_divider_uvrms 0.0118 0.0125} {vn_uvrms 0.247 0.261}
+}
+
+# e = -2.04 %, common-mode gain 0.0204 against 49: 67.6 dB
+case cmrr_ratio_error cmrr {gain_arm 48} {
+    {ratio_error_pct -2.08 -2.00} {cmrr_db 67.3 67.9}
+}
+case cmrr_dead_channel cmrr {ota_transconductance 1e-12} {{fails}}
+
+# Margins: a drain at 1.5 V leaves about 1.2 V, one at 0.1 V sits in triode
+# and goes negative; the least must be found in either order. The stand-in
+# OTA has 100 dB, or 80 dB at a tenth of the transconductance.
+case op_first_tight $stand_in_op {first_drain 0.1} {
+    {margin_ota1_mv -500 50} {margin_ota2_mv -500 50} {gain_ota1_db 99 101} {gain_ota2_db 99 101}
+}
+case op_second_tight $stand_in_op {second_drain 0.1} {
+    {margin_ota1_mv -500 50} {margin_ota2_mv -500 50} {margin_buffer_mv 400 2000}
+}
+case op_both_loose $stand_in_op {ota_transconductance 0.1m} {
+    {margin_ota1_mv 900 1450} {gain_ota1_db 79 81} {gain_ota2_db 79 81}
+}
+case op_real_devices_missing [file join $root benches op.sp] {} {{fails}}

@@ -1,0 +1,68 @@
+* Ideal stand-ins for the leaf cells, for known-answer tests of the
+* testbenches. The OTA has one pole at 3 Hz (GBW 300 kHz with the default
+* transconductance) and a second pole at ota_pole2.
+.param ota_transconductance=1m ota_pole2=1e12 core_resistance=2meg start_gate=1.8
+.param gain_arm=49 midrail_ratio=0.5 first_drain=1.5 second_drain=1.5
+
+.subckt tamgauge_ota vdd vss inp inn out ibias
+gin 0 pole inp inn {ota_transconductance}
+rpole pole 0 100meg
+cpole pole 0 530.5p
+esecond second_in 0 pole 0 1
+rsecond second_in second 1k
+csecond second 0 {1/(2*3.14159265*1e3*ota_pole2)}
+eout drive 0 second 0 1
+rout drive out 100
+rbias vdd ibias 1meg
+
+* Two kit nfets with their gates at 1.0 V and their drains held by
+* first_drain and second_drain give the op testbench known margins.
+vheadroom_gate headroom_gate vss 1.0
+vfirst_drain first_drain vss {first_drain}
+vsecond_drain second_drain vss {second_drain}
+xfirst first_drain headroom_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsecond second_drain headroom_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends tamgauge_ota
+
+* BIAS
+* A kit nfet diode fed from vdd stands in for the core, and an nfet driven
+* from start_gate stands in for the start-up device, so the probes find both.
+.subckt tamgauge_bias vdd vss ibias_ota1 ibias_ota2 ibias_mid
+rcore vdd core {core_resistance}
+xcore core core vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vstart_gate start_gate vss {start_gate}
+xstart vss start_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+rleg1 ibias_ota1 vss 1meg
+rleg2 ibias_ota2 vss 1meg
+rlegm vdd ibias_mid 1meg
+.ends tamgauge_bias
+
+* MIDRAIL
+.subckt tamgauge_midrail vdd vss ibias vmid
+xdivider vdd vss tap tamgauge_midrail_divider
+xbuffer vdd vss ibias tap vmid vmid tamgauge_midrail_buffer
+.ends tamgauge_midrail
+
+.subckt tamgauge_midrail_divider vdd vss tap
+rupper vdd tap {9e6*(1 - midrail_ratio)}
+rlower tap vss {9e6*midrail_ratio}
+.ends tamgauge_midrail_divider
+
+.subckt tamgauge_midrail_buffer vdd vss ibias inp inn out
+gin 0 pole inp inn 1m
+rpole pole 0 1meg
+cpole pole 0 159.15p
+eout drive 0 pole 0 1
+rout drive out 100
+rdiode ibias vss 1meg
+xdiode diode diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+idiode 0 diode 1u
+.ends tamgauge_midrail_buffer
+
+* NETWORK
+.subckt tamgauge_gain_network v1 fb1 vmid fb2 out vss
+r1 vmid fb1 4.9meg
+r2 fb1 v1 100k
+r3 v1 fb2 100k
+r4 fb2 out {4.9e6*gain_arm/49}
+.ends tamgauge_gain_network
