@@ -22,26 +22,26 @@ OTA1 follows inn with a gain of 1 + R2/R1 = 1.02, and OTA2 closes its loop throu
 
 Figures come from `signoff run signoff/tamgauge.toml` on the schematic (no block is drawn yet), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives high) and ff_hot (1.98 V, 125 C, passives low). The worst corner is given, with the typical figure beside it.
 
-| Row | Limit | Worst | At | tt | Netlist |
-|---|---|---|---|---|---|
-| input_noise, 0.1 to 10 Hz | at most 5 uVrms | 1.45 uVrms | ss_hot | 1.37 uVrms | schematic |
-| input_noise_stretch | at most 3 uVrms | 1.45 uVrms | ss_hot | 1.37 uVrms | schematic |
-| supply_current | at most 40 uA (tt only) | 18.3 uA | tt | 18.3 uA | schematic |
-| gain_error | within 3 % | -0.58 % | ff_hot | -0.29 % | schematic |
-| offset_sigma, 30 samples | at most 1.5 mV | 0.68 mV | ss_hot | 0.66 mV | schematic |
-| bandwidth into 10 pF | at least 2 kHz | 5.30 kHz | ss_cold | 6.73 kHz | schematic |
-| phase_margin_ota1 | at least 55 deg | 78.7 deg | ff_hot | 85.1 deg | schematic |
-| phase_margin_ota2 | at least 55 deg | 88.5 deg | ff_hot | 88.5 deg | schematic |
-| phase_margin_buffer | at least 55 deg | 66.2 deg | ff_hot | 69.6 deg | schematic |
-| reference_startup | at most 100 us | 13.5 us | ss_cold | 12.1 us | schematic |
-| cmrr (stretch), 30 samples | at least 80 dB | 69.3 dB (missed) | tt | 69.3 dB | schematic |
-| channel_typical | at most 3 % | 0.58 % | tt | 0.58 % | schematic |
-| channel | at most 3 % | 1.35 % | ff_hot | 0.58 % | schematic |
-| model_bandwidth | at most 10 % | not built | | | model |
-| op_margin_ota1, _ota2 (project) | at least 50 mV | 164 mV, 175 mV | ff_hot | 328 mV, 364 mV | schematic |
-| op_margin_buffer, _bias (project) | at least 50 mV | 191 mV, 263 mV | ff_hot | 335 mV, 483 mV | schematic |
-| op_gain_ota1 (project) | at least 86 dB | 57.6 dB (missed) | ff_hot | 62.4 dB | schematic |
-| op_gain_ota2 (project) | at least 86 dB | 83.6 dB (missed) | ff_hot | 89.5 dB | schematic |
+| Row | Limit | Worst | At | tt | Testbench | Netlist |
+|---|---|---|---|---|---|---|
+| input_noise, 0.1 to 10 Hz | at most 5 uVrms | 1.45 uVrms | ss_hot | 1.37 uVrms | noise | schematic |
+| input_noise_stretch | at most 3 uVrms | 1.45 uVrms | ss_hot | 1.37 uVrms | noise | schematic |
+| supply_current | at most 40 uA (tt only) | 18.3 uA | tt | 18.3 uA | supply | schematic |
+| gain_error | within 3 % | -0.58 % | ff_hot | -0.29 % | gain | schematic |
+| offset_sigma, 30 samples | at most 1.5 mV | 0.68 mV | ss_hot | 0.66 mV | offset | schematic |
+| bandwidth into 10 pF | at least 2 kHz | 5.30 kHz | ss_cold | 6.73 kHz | ac | schematic |
+| phase_margin_ota1 | at least 55 deg | 78.7 deg | ff_hot | 85.1 deg | loop | schematic |
+| phase_margin_ota2 | at least 55 deg | 88.5 deg | ff_hot | 88.5 deg | loop | schematic |
+| phase_margin_buffer | at least 55 deg | 66.2 deg | ff_hot | 69.6 deg | loop | schematic |
+| reference_startup | at most 100 us | 13.5 us | ss_cold | 12.1 us | startup | schematic |
+| cmrr (stretch), 30 samples | at least 80 dB | 69.3 dB (missed) | tt | 69.3 dB | cmrr | schematic |
+| channel_typical | at most 3 % | 0.58 % | tt | 0.58 % | channel | schematic |
+| channel | at most 3 % | 1.35 % | ff_hot | 0.58 % | channel | schematic |
+| model_bandwidth | at most 10 % | not built | | | model (not built) | model |
+| op_margin_ota1, _ota2 (project) | at least 50 mV | 164 mV, 175 mV | ff_hot | 328 mV, 364 mV | op | schematic |
+| op_margin_buffer, _bias (project) | at least 50 mV | 191 mV, 263 mV | ff_hot | 335 mV, 483 mV | op | schematic |
+| op_gain_ota1 (project) | at least 86 dB | 57.6 dB (missed) | ff_hot | 62.4 dB | op | schematic |
+| op_gain_ota2 (project) | at least 86 dB | 83.6 dB (missed) | ff_hot | 89.5 dB | op | schematic |
 
 Rows that are missed or not built yet are listed with their reasons in signoff/pending, which CI prints.
 
