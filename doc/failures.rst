@@ -19,18 +19,20 @@ OTA DC gain with its real load (attempt 1)
 - Fix: none yet. Both rows stay pending. A first-stage cascode does not fit
   between the pair's source (0.977 V at ff_hot) and the degenerated load node
   (about 0.75 V), so the next attempt is a higher R2 and R3 with the same unit
-  count, or a longer input pair.
+  count.
 
 OTA DC gain with a longer pair and load (attempt 2)
 ---------------------------------------------------
 
 - Symptom: with the load at L = 10 um and the pair at the matching optimum of
-  L = 20 um, the DC gain rose by only 0.3 to 0.5 dB (OTA testbench, tt).
-- Cause: the lvt pair's output conductance barely falls with length in the
-  kit's long-channel bins, and the second stage still sees 100 kOhm.
+  L = 20 um, the DC gain rose by only 0.3 to 0.5 dB (OTA testbench during
+  design).
+- Cause: the second stage still sees 100 kOhm, and lengthening the first
+  stage's devices does not lift its gain by the factor that length alone
+  would suggest.
 - Fix: none. The longer pair doubled the input capacitance to 4 pF, which
-  moves OTA1's fb1 pole down, so the 10/5 um pair and load were kept and the
-  op testbench rows stay pending.
+  moves OTA1's fb1 pole down, so the pair stays at L = 10 um and the load at
+  L = 5 um, and the op testbench rows stay pending.
 
 OTA systematic offset over corners
 ----------------------------------
