@@ -5,12 +5,12 @@
 * resistors because the bridge is the sensor's bench model, and the noise
 * deck switches their noise off with bridge_noisy=0.
 
-.param bridge_noisy=1
+.param bridge_noisy=1 bridge_excitation=1.0
 
 vsupply vdd_source 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply vdd_source vdd 1
 
-vexcite excite bridge_bottom dc 1.0 pwl(0 0 10u 1.0)
+vexcite excite bridge_bottom dc {bridge_excitation} pwl(0 0 10u {bridge_excitation})
 vcm bridge_bottom 0 dc 0
 rbridge_top_p excite bridge_p 5k noisy={bridge_noisy}
 rbridge_bottom_p bridge_p bridge_bottom 5k noisy={bridge_noisy}
