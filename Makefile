@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GENERATED := spice/tamgauge_gain_network.spice benches/op.sp
+GENERATED := spice/tamgauge_gain_network.spice
 
 .PHONY: all netlists check-generated sim bench-tests signoff test clean
 
@@ -13,13 +13,9 @@ netlists: $(GENERATED)
 spice/tamgauge_gain_network.spice: scripts/gain_network.tcl
 	$(TCLSH) scripts/gain_network.tcl $@
 
-benches/op.sp: scripts/op_bench.tcl spice/tamgauge_ota.spice spice/tamgauge_midrail.spice spice/tamgauge_bias.spice
-	$(TCLSH) scripts/op_bench.tcl $@
-
 # The committed copies must be what the scripts type out.
 check-generated:
 	$(TCLSH) scripts/gain_network.tcl spice/tamgauge_gain_network.spice
-	$(TCLSH) scripts/op_bench.tcl benches/op.sp
 	git diff --exit-code -- $(GENERATED)
 
 # CHANNEL AT TYPICAL

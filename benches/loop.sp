@@ -29,13 +29,25 @@ iprobe_buffer 0 buffer_drive dc 0 ac 0
 set num_threads=1
 foreach amplifier ota1 ota2 buffer
   alter vprobe_{$amplifier} acmag=1
-  ac dec 40 1 100meg
+  ac dec 40 0.1 100meg
   let voltage_x = v({$amplifier}_drive)
   let voltage_i = i(vprobe_{$amplifier})
   set voltage_plot = $curplot
+
+* Feedback factor from the amplifier's load side to its inverting input,
+* in the same run. The buffer follows vmid itself.
+  strcmp not_ota1 $amplifier ota1
+  strcmp not_ota2 $amplifier ota2
+  let feedback = unitvec(length(frequency))
+  if $not_ota1 = 0
+    let feedback = v(fb1)/v(v1)
+  end
+  if $not_ota2 = 0
+    let feedback = v(fb2)/v(out)
+  end
   alter vprobe_{$amplifier} acmag=0
   alter iprobe_{$amplifier} acmag=1
-  ac dec 40 1 100meg
+  ac dec 40 0.1 100meg
   alter iprobe_{$amplifier} acmag=0
   let current_x = v({$amplifier}_drive)
   let current_i = i(vprobe_{$amplifier})
@@ -56,9 +68,17 @@ foreach amplifier ota1 ota2 buffer
   let margin = 180 + crossing_phase
   let crossover_khz = crossover/1e3
   let dc_db = loop_db[0]
+
+* The amplifier's own DC gain with its real load is the loop gain over the
+* feedback factor. Its output over its input error would count the current
+* that the other amplifier drives into the shared load.
+  let feedback_dc = {$voltage_plot}.feedback[0]
+  let gain_db = dc_db - db(feedback_dc)
   echo "pm_{$amplifier}_deg = $&margin"
   echo "ugf_{$amplifier}_khz = $&crossover_khz"
   echo "loop_dc_{$amplifier}_db = $&dc_db"
+  echo "feedback_{$amplifier} = $&feedback_dc"
+  echo "gain_{$amplifier}_db = $&gain_db"
 end
 .endc
 .end

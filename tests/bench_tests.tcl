@@ -14,9 +14,14 @@ set cases {}
 proc case {name bench parameters expectations} {
     lappend ::cases [list $name $bench $parameters $expectations]
 }
-# The op testbench is typed out again from the stand-in cells.
-set stand_in_op [file join $work op_stand_in.sp]
-exec tclsh [file join $root scripts op_bench.tcl] $stand_in_op [file join $root tests cases ideal_cells.spice]
+# A testbench's post script reads its log, as signoff runs it.
+set posts [dict create op [file join $root scripts op_margins.tcl]]
+
+# log_case NAME LOG EXPECTATIONS runs a post script on a log of tests/cases.
+set log_cases {}
+proc log_case {name bench log expectations} {
+    lappend ::log_cases [list $name $bench $log $expectations]
+}
 source [file join $root tests cases bench_cases.tcl]
 
 # A bench is a deck under benches/, or a path for a deck that a test types out.
@@ -75,6 +80,16 @@ proc collect {name channel} {
     }
 }
 
+proc run_post {name bench log} {
+    if {![dict exists $::posts $bench]} {
+        return
+    }
+    if {[catch {exec tclsh [dict get $::posts $bench] $log 2>@1} text]} {
+        set ::exit_status($name) 1
+    }
+    append ::output($name) \n $text
+}
+
 proc figures {text} {
     set values [dict create]
     foreach line [split $text \n] {
@@ -91,6 +106,7 @@ proc figures {text} {
 # RUN
 if {$argc > 0} {
     set cases [lsearch -all -inline -glob -index 0 $cases [lindex $argv 0]]
+    set log_cases [lsearch -all -inline -glob -index 0 $log_cases [lindex $argv 0]]
 }
 set running 0
 set queue {}
@@ -105,6 +121,21 @@ while {[llength $queue] || $running} {
         set queue [lrange $queue 1 end]
     }
     vwait finished
+}
+foreach entry $cases {
+    lassign $entry name bench
+    set log [file join $work $name run.log]
+    set channel [open $log w]
+    puts -nonewline $channel $output($name)
+    close $channel
+    run_post $name $bench $log
+}
+foreach entry $log_cases {
+    lassign $entry name bench log expectations
+    set exit_status($name) 0
+    set output($name) ""
+    run_post $name $bench [file join $root tests cases $log]
+    lappend cases [list $name $bench {} $expectations]
 }
 
 set passed 0

@@ -58,16 +58,34 @@ case cmrr_ratio_error cmrr {gain_arm 48} {
 }
 case cmrr_dead_channel cmrr {ota_transconductance 1e-12} {{fails}}
 
-# Margins: a drain at 1.5 V leaves about 1.2 V, one at 0.1 V sits in triode
-# and goes negative; the least must be found in either order. The stand-in
-# OTA has 100 dB, or 80 dB at a tenth of the transconductance.
-case op_first_tight $stand_in_op {first_drain 0.1} {
-    {margin_ota1_mv -500 50} {margin_ota2_mv -500 50} {gain_ota1_db 99 101} {gain_ota2_db 99 101}
+# OTA1 drives R3 into OTA2's held fb2 and R2 + R1 to vmid, 98.0 kOhm in
+# all, so 100 kOhm of output resistance halves its 100 dB to 93.9 dB. OTA2
+# drives R4 + R3 (5.0 MOhm) to the held v1 and keeps 99.8 dB. Half the
+# transconductance takes 6 dB from both.
+case loop_loaded_gain loop {ota_output_resistance 100k} {
+    {gain_ota1_db 93.7 94.1} {gain_ota2_db 99.6 100.0}
+    {feedback_ota1 0.975 0.985} {feedback_ota2 0.0198 0.0202}
 }
-case op_second_tight $stand_in_op {second_drain 0.1} {
+case loop_loaded_half_gain loop {ota_output_resistance 100k ota_transconductance 0.5m} {
+    {gain_ota1_db 87.7 88.1} {gain_ota2_db 93.6 94.0}
+}
+case loop_low_gain loop {ota_transconductance 0.1m} {
+    {gain_ota1_db 79.8 80.2} {gain_ota2_db 79.8 80.2}
+}
+
+# Margins: a drain at 1.5 V leaves about 1.2 V, one at 0.1 V sits in triode
+# and goes negative; the least must be found in either order.
+case op_first_tight op {first_drain 0.1} {
     {margin_ota1_mv -500 50} {margin_ota2_mv -500 50} {margin_buffer_mv 400 2000}
 }
-case op_both_loose $stand_in_op {ota_transconductance 0.1m} {
-    {margin_ota1_mv 900 1450} {gain_ota1_db 79 81} {gain_ota2_db 79 81}
+case op_second_tight op {second_drain 0.1} {
+    {margin_ota1_mv -500 50} {margin_ota2_mv -500 50} {margin_buffer_mv 400 2000}
 }
-case op_real_devices_missing [file join $root benches op.sp] {} {{fails}}
+case op_both_loose op {} {
+    {margin_ota1_mv 900 1450} {margin_ota2_mv 900 1450}
+}
+case op_dead_core op {core_resistance 1e15} {{fails}}
+
+# The margin table cut short, and a log with no table, must fail.
+log_case op_table_short op op_table_short.log {{fails}}
+log_case op_table_missing op op_table_missing.log {{fails}}

@@ -1,7 +1,7 @@
 * Ideal stand-ins for the leaf cells, for known-answer tests of the
 * testbenches. The OTA has one pole at 3 Hz (GBW 300 kHz with the default
 * transconductance) and a second pole at ota_pole2.
-.param ota_transconductance=1m ota_pole2=1e12 core_resistance=2meg start_gate=1.8
+.param ota_transconductance=1m ota_pole2=1e12 ota_output_resistance=100 core_resistance=2meg start_gate=1.8
 .param gain_arm=49 midrail_ratio=0.5 first_drain=1.5 second_drain=1.5
 
 .subckt tamgauge_ota vdd vss inp inn out ibias
@@ -12,7 +12,7 @@ esecond second_in 0 pole 0 1
 rsecond second_in second 1k
 csecond second 0 {1/(2*3.14159265*1e3*ota_pole2)}
 eout drive 0 second 0 1
-rout drive out 100
+rout drive out {ota_output_resistance}
 rbias vdd ibias 1meg
 
 * Two kit nfets with their gates at 1.0 V and their drains held by

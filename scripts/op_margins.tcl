@@ -1,0 +1,77 @@
+#!/usr/bin/env tclsh
+# Reads the "show m : vds vdsat" table of an op run and prints the least
+# Vds - Vdsat of each block as margin_BLOCK_mv.
+
+# BLOCKS
+# block, instance prefix, prefixes left out (devices meant to sit off)
+set blocks {
+    ota1 m.xc.xota1. {}
+    ota2 m.xc.xota2. {}
+    buffer m.xc.xmid. {}
+    bias m.xc.xbias. {m.xc.xbias.xstart m.xc.xbias.xsense}
+}
+
+proc fail {message} {
+    puts stderr "op_margins: $message"
+    exit 1
+}
+
+if {$argc > 0} {
+    set log [lindex $argv 0]
+} elseif {[info exists ::env(SIGNOFF_DIR)]} {
+    set log [file join $::env(SIGNOFF_DIR) run.log]
+} else {
+    fail "no log named and SIGNOFF_DIR unset"
+}
+if {[catch {open $log} source]} {
+    fail "cannot read $log"
+}
+set lines [split [read $source] \n]
+close $source
+
+# TABLE
+# Each table holds a device row, a model row and one row a parameter.
+set devices {}
+set vds {}
+set vdsat {}
+foreach line $lines {
+    set words [regexp -all -inline {\S+} $line]
+    switch -- [lindex $words 0] {
+        device { set row [lrange $words 1 end]; lappend devices {*}$row }
+        vds { lappend vds {*}[lrange $words 1 end] }
+        vdsat { lappend vdsat {*}[lrange $words 1 end] }
+    }
+}
+if {![llength $devices]} {
+    fail "no margin table in $log"
+}
+if {[llength $vds] != [llength $devices] || [llength $vdsat] != [llength $devices]} {
+    fail "table rows disagree: [llength $devices] devices, [llength $vds] vds, [llength $vdsat] vdsat"
+}
+
+# LEAST MARGIN OF EACH BLOCK
+foreach {block prefix left_out} $blocks {
+    set least ""
+    foreach device $devices drain $vds saturation $vdsat {
+        if {[string first $prefix $device] != 0} continue
+        set skip 0
+        foreach other $left_out {
+            if {[string first $other $device] == 0} { set skip 1 }
+        }
+        if {$skip} continue
+        if {![string is double -strict $drain] || ![string is double -strict $saturation]
+                || [string match -nocase *nan* $drain$saturation]} {
+            fail "unreadable values for $device: $drain $saturation"
+        }
+        set margin [expr {abs($drain) - abs($saturation)}]
+        if {$least eq "" || $margin < $least} {
+            set least $margin
+            set least_device $device
+        }
+    }
+    if {$least eq ""} {
+        fail "no device of $block ($prefix) in the table"
+    }
+    puts "margin_${block}_mv = [format %.4g [expr {$least*1e3}]]"
+    puts "least margin in $block at $least_device"
+}

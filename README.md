@@ -59,7 +59,7 @@ The project needs ngspice 45, tclsh, the SKY130 PDK under $PDK_ROOT (sky130A) an
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block: tamgauge_bias, tamgauge_ota, tamgauge_gain_network (typed out by scripts/gain_network.tcl), tamgauge_midrail, and tamgauge_channel, which wires them |
-| benches/ | ngspice testbenches, one a row group; op.sp is typed out by scripts/op_bench.tcl |
+| benches/ | ngspice testbenches, one a row group; the op testbench prints its margin table and scripts/op_margins.tcl reads it |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
 | tests/ | known-answer tests of the testbenches on ideal stand-in cells, and the planted faults |
 | doc/ | the OTA design note, budgets, design review, failures met |
