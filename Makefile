@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := spice/tamgauge_gain_network.spice
 
-.PHONY: all netlists check-generated sim bench-tests signoff test clean
+.PHONY: all netlists check-generated sim bench-tests signoff test clean cmrange crossings
 
 all: netlists
 
@@ -36,3 +36,10 @@ test: check-generated bench-tests signoff
 
 clean:
 	rm -rf build
+
+# RECORDS OUTSIDE CI
+cmrange: netlists
+	$(TCLSH) scripts/crossings.tcl cmrange
+
+crossings: netlists
+	$(TCLSH) scripts/crossings.tcl crossings

@@ -34,6 +34,59 @@ OTA DC gain with a longer pair and load (attempt 2)
   moves OTA1's fb1 pole down, so the pair stays at L = 10 um and the load at
   L = 5 um, and the op testbench rows stay pending.
 
+OTA DC gain with its real load (attempt 3)
+------------------------------------------
+
+- Symptom: with the load at 40/7 um, a 0.10 V degeneration drop, a 24/4 um
+  driver and ten second-stage load units (5 uA), OTA1 reaches 64.6 to
+  67.7 dB with R3 = 100 kOhm and 77.4 to 80.3 dB with a trial network of
+  R3 = 0.5 MOhm, against 86 dB. OTA2 now reaches 90.1 dB or more at every
+  corner (loop testbench, Tian loop gain over the feedback factor).
+- Cause: four limits stack up.
+
+  - The lvt pair's gm/gds at 0.39 uA a unit is 380 at a Vsd of 0.43 V,
+    440 at 0.5 V and about 500 at 0.7 V, and it is the same for L = 10, 15
+    and 20 um at equal W/L, because the kit's long-channel bin scales with
+    W/L alone. Longer devices buy nothing, which also explains attempt 2.
+  - The degenerated load adds about as much output conductance as the pair
+    (gds4/(1 + gm4 R) of 60 to 80 nS against a gds2 near 55 nS), so the
+    first stage gives 46 to 48 dB.
+  - OTA1's second stage gains gm6 (R3 || ro6 || ro7), with ro6 || ro7 near
+    2.3 MOhm, so 19 dB at R3 = 100 kOhm and 32 dB at 0.5 MOhm.
+  - More second-stage current gives about 2.7 dB a doubling (76.9, 79.8
+    and 81.6 dB at 4, 6 and 8 uA, ff_hot_low_supply, trial network),
+    because ro6 falls as gm6 rises. With gm6 at its weak-inversion limit
+    and ideal loads, the stage stack reaches 86.6 dB at R3 = 0.5 MOhm and
+    72.7 dB at 100 kOhm.
+
+- Fix: none within this topology and current. A first-stage cascode does not
+  fit the headroom (attempt 1), and an R3 of about 2 MOhm, which the stack
+  would need, puts R4's body capacitance into OTA2's loop. The row
+  dc_gain_ota1 stays pending with its best figure. OTA2's row is met.
+
+Pair Vsd at low supply, hot and low common mode
+-----------------------------------------------
+
+- Symptom: at ff_hot_low_supply the gain error was -3.02 % with the bridge
+  excited from 0.9 V and -1.54 % from 1.0 V, and the channel error 2.38 %
+  (gain and channel testbenches, schematic).
+- Cause: the mirror node sat at 0.69 V (a Vgs of 0.475 V over a 0.215 V
+  degeneration drop) below a tail of about 0.90 V, so the pair kept 0.20 to
+  0.25 V of Vsd and its gm/gds fell to about 80.
+- Fix: a 40/7 um load (about 50 mV less Vgs) and 65 kOhm of degeneration
+  (0.10 V). The pair keeps 0.36 to 0.38 V of Vsd there, and the gain error
+  is -0.37 % at 0.9 V.
+
+Wide second-stage driver
+------------------------
+
+- Symptom: a 40/4 um driver gave 0.6 dB more gain, but first sat 24 to 38 mV
+  below mirror and the systematic offset reached +153 uV at ff_hot.
+- Cause: the gap between first and mirror divided by the first-stage gain,
+  about 4.5 uV per mV.
+- Fix: a 24/4 um driver, which holds the gap within -3 to +11 mV and the
+  offset within -42 to +25 uV.
+
 OTA systematic offset over corners
 ----------------------------------
 
