@@ -34,7 +34,8 @@ if abs(differential_gain) < 1
   echo "cmrr: the channel does not amplify"
   quit 1
 end
-let cmrr = db(differential_gain/{$cmplot}.common_gain)
+* The common-mode gain takes either sign over the mismatch samples.
+let cmrr = db(abs(differential_gain/{$cmplot}.common_gain))
 let common_gain_out = {$cmplot}.common_gain
 let ratio_error_out = {$cmplot}.ratio_error
 echo "cmrr_db = $&cmrr"

@@ -52,8 +52,12 @@ noise v(out) vsig dec 20 0.1 10
 let transistors = inoise_total
 
 * THERMAL NOISE ADDED BY HAND
-* Input-referred with ideal OTAs, G = 1 + R4/R3; the divider's Thevenin
-* noise reaches out with a gain of one and is taken unfiltered.
+* Input-referred with ideal OTAs, G = 1 + R4/R3. The network's term comes to
+* about R2 + R3 of noise resistance (1.5 MOhm, 0.49 uVrms at tt). The probes
+* read each arm at its 25 C value because the model drops res_xhigh_po's
+* temperature coefficient, so the term is high when hot and about 8 % low at
+* -40 C. The divider's Thevenin noise reaches out with a gain of one and is
+* taken unfiltered.
 let r1 = $r1
 let r2 = $r2
 let r3 = $r3

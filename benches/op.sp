@@ -23,7 +23,8 @@ end
 * MARGIN TABLE
 * scripts/op_margins.tcl takes the least Vds - Vdsat of each block from this
 * table, by instance path, so an extracted OTA with renumbered devices is
-* read the same way as its schematic.
-show m : vds vdsat
+* read the same way as its schematic. Drawn dummies, with no voltage across
+* them and no current, are left out there.
+show m : vds vdsat id
 .endc
 .end

@@ -70,10 +70,10 @@ one sigma from mismatch, and gain error is against 50.
      - 0.49 (OTA testbench, 10 seeds)
      - 0.25
    * - gain network
-     - 0.2
-     - 0.18 (noise testbench, added by hand)
+     - 0.5
+     - 0.49 (noise testbench, tt, schematic, added by hand)
      - 0.02
-     - e sigma 0.15 % (cmrr testbench, 30 samples)
+     - e sigma 0.098 % (cmrr testbench, tt, 30 samples, schematic)
      - 0.1
    * - midrail (vmid error / 50)
      - 0.4
@@ -97,9 +97,21 @@ one sigma from mismatch, and gain error is against 50.
 Within each OTA the noise splits as 0.66 uVrms from the pair, 0.72 uVrms from
 the degenerated load, 0.06 uVrms from the degeneration resistors and 0.04
 uVrms from the rest (OTA testbench, tt). The noise testbench prints the
-transistors' share (1.358 uVrms at tt), the network's thermal noise (0.179
+transistors' share (1.358 uVrms at tt), the network's thermal noise (0.491
 uVrms) and the divider's (0.012 uVrms) apart. The last two are added by hand,
 because res_xhigh_po makes no thermal noise in ngspice.
+
+The network's noise allowance was raised from 0.2 to 0.5 uVrms when R2 and R3
+went up for CMRR. Its term is about R2 + R3 of input-referred noise resistance
+(1 MOhm and 0.5 MOhm), and it reaches 0.61 uVrms at ss_hot (noise testbench,
+schematic). The sum stays at 2.2 uVrms.
+
+The ratio error e follows from the body area of each arm. R1 and R2 each hold
+49 units of 1 MOhm (0.69 by 317 um, 10,700 um2 per arm, 0.045 % sigma), and R3
+and R4 each hold 49 units of 0.5 MOhm (0.69 by 158.5 um, 5,360 um2 per arm,
+0.063 % sigma). That predicts 0.11 % for e, and the cmrr testbench reads
+0.098 % over its 30 samples at tt. R4's area cannot grow at this resistance,
+because its body capacitance (0.53 pF, 13 us of RC) sits inside OTA2's loop.
 
 The gain error is carried by OTA1's low DC gain. The first cut has 62.4 dB
 in OTA1 and 89.5 dB in OTA2 with their real loads at tt (op testbench), where

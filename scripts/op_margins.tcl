@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Reads the "show m : vds vdsat" table of an op run and prints the least
+# Reads the "show m : vds vdsat id" table of an op run and prints the least
 # Vds - Vdsat of each block as margin_BLOCK_mv.
 
 # BLOCKS
@@ -34,25 +34,30 @@ close $source
 set devices {}
 set vds {}
 set vdsat {}
+set current {}
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
     switch -- [lindex $words 0] {
         device { set row [lrange $words 1 end]; lappend devices {*}$row }
         vds { lappend vds {*}[lrange $words 1 end] }
         vdsat { lappend vdsat {*}[lrange $words 1 end] }
+        id { lappend current {*}[lrange $words 1 end] }
     }
 }
 if {![llength $devices]} {
     fail "no margin table in $log"
 }
-if {[llength $vds] != [llength $devices] || [llength $vdsat] != [llength $devices]} {
-    fail "table rows disagree: [llength $devices] devices, [llength $vds] vds, [llength $vdsat] vdsat"
+foreach {row values} [list vds $vds vdsat $vdsat id $current] {
+    if {[llength $values] != [llength $devices]} {
+        fail "table rows disagree: [llength $devices] devices, [llength $values] $row"
+    }
 }
 
 # LEAST MARGIN OF EACH BLOCK
 foreach {block prefix left_out} $blocks {
     set least ""
-    foreach device $devices drain $vds saturation $vdsat {
+    set dummies 0
+    foreach device $devices drain $vds saturation $vdsat flow $current {
         if {[string first $prefix $device] != 0} continue
         set skip 0
         foreach other $left_out {
@@ -60,8 +65,14 @@ foreach {block prefix left_out} $blocks {
         }
         if {$skip} continue
         if {![string is double -strict $drain] || ![string is double -strict $saturation]
-                || [string match -nocase *nan* $drain$saturation]} {
-            fail "unreadable values for $device: $drain $saturation"
+                || ![string is double -strict $flow] || [string match -nocase *nan* $drain$saturation$flow]} {
+            fail "unreadable values for $device: $drain $saturation $flow"
+        }
+
+        # a dummy: no voltage across it and no current through it
+        if {abs($drain) < 1e-6 && abs($flow) < 1e-12} {
+            incr dummies
+            continue
         }
         set margin [expr {abs($drain) - abs($saturation)}]
         if {$least eq "" || $margin < $least} {
@@ -73,5 +84,5 @@ foreach {block prefix left_out} $blocks {
         fail "no device of $block ($prefix) in the table"
     }
     puts "margin_${block}_mv = [format %.4g [expr {$least*1e3}]]"
-    puts "least margin in $block at $least_device"
+    puts "least margin in $block at $least_device, $dummies dummies left out"
 }

@@ -17,11 +17,12 @@ xwide7 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.
 xwide8 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ unit of the 1:8 side
 
 * DEGENERATION RESISTOR
-* Trim the current with the segment length. Four 114.5 um segments (151 kohm at tt) give 0.5 uA.
-xres1 degen rtap1 vss sky130_fd_pr__res_high_po w=1 l=114.5 $ quarter of the string
-xres2 rtap1 rtap2 vss sky130_fd_pr__res_high_po w=1 l=114.5 $ quarter of the string
-xres3 rtap2 rtap3 vss sky130_fd_pr__res_high_po w=1 l=114.5 $ quarter of the string
-xres4 rtap3 vss vss sky130_fd_pr__res_high_po w=1 l=114.5 $ quarter of the string
+* Trim the current with the segment length. Four 78.66 um segments at the drawable
+* width of 0.69 um (151 kohm at tt) give 0.5 uA.
+xres1 degen rtap1 vss sky130_fd_pr__res_high_po w=0.69 l=78.66 $ quarter of the string
+xres2 rtap1 rtap2 vss sky130_fd_pr__res_high_po w=0.69 l=78.66 $ quarter of the string
+xres3 rtap2 rtap3 vss sky130_fd_pr__res_high_po w=0.69 l=78.66 $ quarter of the string
+xres4 rtap3 vss vss sky130_fd_pr__res_high_po w=0.69 l=78.66 $ quarter of the string
 
 * OUTPUT LEGS
 xsink1 ibias_ota1 ngate vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of xcore, 1:1

@@ -31,13 +31,16 @@ xm4a first mirror src4 vss sky130_fd_pr__nfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=8
 xm4b first mirror src4 vss sky130_fd_pr__nfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ quarter of the output side
 xm4c first mirror src4 vss sky130_fd_pr__nfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ quarter of the output side
 xm4d first mirror src4 vss sky130_fd_pr__nfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ quarter of the output side
-* One series string per side, three equal segments of 93 um at the drawable w = 1.41 um.
-xr3a src3 src3_1 vss sky130_fd_pr__res_high_po w=1.41 l=93 $ third of 65 kOhm: 0.10 V at 1.5 uA, gm R near 2.4, leaves the pair 0.37 V of Vsd at ff_hot_low_supply
-xr3b src3_1 src3_2 vss sky130_fd_pr__res_high_po w=1.41 l=93 $ third of the diode-side string
-xr3c src3_2 vss vss sky130_fd_pr__res_high_po w=1.41 l=93 $ third of the diode-side string
-xr4a src4 src4_1 vss sky130_fd_pr__res_high_po w=1.41 l=93 $ matches xr3a, same segment on the output side
-xr4b src4_1 src4_2 vss sky130_fd_pr__res_high_po w=1.41 l=93 $ third of the output-side string
-xr4c src4_2 vss vss sky130_fd_pr__res_high_po w=1.41 l=93 $ third of the output-side string
+* Each degeneration resistor is a string of four 1.41 um segments, the drawable
+* width, at 230 Ohm/sq and 255 Ohm of ends: 16.25 kOhm a segment, 65 kOhm a side.
+xr3a src3 src3_1 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=69.5 $ 0.10 V at 1.5 uA, gm R near 2.4, leaves the pair 0.37 V of Vsd at ff_hot_low_supply
+xr3b src3_1 src3_2 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=69.5
+xr3c src3_2 src3_3 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=69.5
+xr3d src3_3 vss vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=69.5
+xr4a src4 src4_1 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=69.5 $ matches xr3
+xr4b src4_1 src4_2 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=69.5
+xr4c src4_2 src4_3 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=69.5
+xr4d src4_3 vss vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=69.5
 
 * SECOND STAGE
 * The driver sits in moderate inversion for gm6, since OTA1's second stage
@@ -58,20 +61,19 @@ xm7i out ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.
 xm7j out ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load unit
 
 * COMPENSATION
-* Never call the node between xrz and xcc null. ngspice then joins it across
+* Never call the node between xrzb and xcc null. ngspice then joins it across
 * instances and couples the compensation of OTA1 and OTA2 in the channel.
-xrz first comp vss sky130_fd_pr__res_high_po w=1.41 l=86 $ 20 kOhm, about 2/gm6, puts the zero in the left half plane
-xcc comp out sky130_fd_pr__cap_mim_m3_1 w=77 l=77 $ 12 pF for a GBW near 300 kHz with gm2 of 24 uS
-
-* WIRE LOAD ESTIMATE
-* Schematic estimates at about 1 fF per 10 um of wire, to be removed once extracted.
-cwtail tail vss 20f $ estimate, pair source strap
-cwmirror mirror vss 10f $ estimate
-cwfirst first vss 15f $ estimate, runs to xm6 and xrz
-cwsrc3 src3 vss 5f $ estimate
-cwsrc4 src4 vss 5f $ estimate
-cwcomp comp vss 5f $ estimate
-cwibias ibias vss 20f $ estimate, gate line across the 17 pfet units
-cwout out vss 10f $ estimate
+xrza first rz_mid vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=42.4 $ 20 kOhm in two, about 2/gm6, puts the zero in the left half plane
+xrzb rz_mid comp vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=42.4
+* Cc is a 3 x 3 array of 25.67 um units (12 pF), because the generator draws units of 30 um at most.
+xcc1 comp out sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67 $ 12 pF for a GBW near 300 kHz with gm2 of 24 uS
+xcc2 comp out sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
+xcc3 comp out sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
+xcc4 comp out sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
+xcc5 comp out sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
+xcc6 comp out sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
+xcc7 comp out sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
+xcc8 comp out sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
+xcc9 comp out sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
 
 .ends

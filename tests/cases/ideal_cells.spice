@@ -22,6 +22,8 @@ vfirst_drain first_drain vss {first_drain}
 vsecond_drain second_drain vss {second_drain}
 xfirst first_drain headroom_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsecond second_drain headroom_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* A drawn dummy, which the margins must leave out
+xdummy vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends tamgauge_ota
 
 * BIAS

@@ -1,0 +1,449 @@
+# SIZES
+set pair_w 25.0
+set pair_l 10.0
+set load_w 40.0
+set load_l 7.0
+set driver_w 24.0
+set driver_l 4.0
+set unit_w 4.0            ;# bias mirror, tail and second-stage load unit
+set unit_l 8.0
+set tail_units 6
+set stage_units 10
+set deg_l 69.5           ;# each of the four segments of one degeneration string
+set rz_l 42.4             ;# each of the two nulling resistor segments
+set cc_side 25.67
+set cc_nx 3
+set cc_ny 3
+
+# PLACEMENT
+# A and B are the two sides, D a dummy. The degeneration strings follow the
+# pattern of the load, one segment under each unit position.
+set pair_pattern {D A B B A B A A B D}
+set load_pattern {D A B B A B A A B D}
+set deg_pattern {D A B B A B A A B D}
+set track_pitch 0.8
+set res_pitch 4.0
+set column_pitch 1.2
+set columns {vdd vss ibias tail mirror first out}
+
+# With botc 0 the generator moves the diffusion down by half a gate contact.
+set diff_shift(n) 0.155
+set diff_shift(p) 0.18
+set pad_li(n) 0.19
+set pad_li(p) 0.235
+
+set top tamgauge_ota
+drc off
+snap internal
+units internal
+load $top
+box values 0 0 0 0
+
+# DRAWING HELPERS
+proc um {value} {
+    return [expr {int(round($value * 200.0))}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc hwire {layer y x0 x1 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+}
+
+proc vwire {layer x y0 y1 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} {
+    square m1 $x $y 0.22
+    square m2 $x $y 0.22
+    square via1 $x $y 0.16
+}
+
+proc via2 {x y} {
+    square m2 $x $y 0.22
+    square m3 $x $y 0.25
+    square via2 $x $y 0.16
+}
+
+proc via3 {x y} {
+    square m3 $x $y 0.25
+    square m4 $x $y 0.25
+    square via3 $x $y 0.18
+}
+
+# Places a generated device with its cell origin at (x, y).
+proc device {name gen x y args} {
+    global top own_box
+    box values 0 0 0 0
+    magic::gencell sky130::$gen $name {*}$args
+    set def [instance list celldef $name]
+    if {![info exists own_box($def)]} {
+        load $def
+        select top cell
+        set own_box($def) [box values]
+        load $top
+    }
+    select cell $name
+    move to [expr {[um $x] + [lindex $own_box($def) 0]}] [expr {[um $y] + [lindex $own_box($def) 1]}]
+    select clear
+}
+
+# TRACKS
+# Every stub lands on a horizontal metal2 track. Tracks of a net with a
+# column run on to the channel on the right, where a metal3 column joins them.
+proc stub {net track x y} {
+    global track_y track_x0 track_x1 track_net
+    set key "$net.$track"
+    set ty $track_y($key)
+    vwire m1 $x $y $ty
+    via1 $x $ty
+    if {![info exists track_x0($key)]} {
+        set track_x0($key) $x
+        set track_x1($key) $x
+        set track_net($key) $net
+    }
+    set track_x0($key) [expr {min($track_x0($key), $x)}]
+    set track_x1($key) [expr {max($track_x1($key), $x)}]
+}
+
+proc tracks {block nets y0 step} {
+    global track_y track_pitch
+    set y $y0
+    foreach net $nets {
+        set track_y($net.$block) $y
+        set y [expr {$y + $step * $track_pitch}]
+    }
+    return [expr {$y - $step * $track_pitch}]
+}
+
+proc reach {key x} {
+    global track_x0 track_x1
+    set track_x0($key) [expr {min($track_x0($key), $x)}]
+    set track_x1($key) [expr {max($track_x1($key), $x)}]
+}
+
+# A tap strip between every two units of a row keeps each diffusion within
+# the 15 um of a tap that the latch-up rules ask; it is tied to the ring above.
+proc tap_strip {type x y0 y1 ring_y} {
+    if {$type eq "p"} {
+        set contact nsc
+        set diffusion nsd
+    } else {
+        set contact psc
+        set diffusion psd
+    }
+    rect li [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $ring_y
+    rect $diffusion [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+    rect $contact [expr {$x - 0.085}] [expr {$y0 + 0.3}] [expr {$x + 0.085}] [expr {$y1 - 0.3}]
+}
+
+# ROWS OF TRANSISTORS
+# nets maps each pattern letter to its gate, drain and source nets; a dummy
+# takes the ring net for all three and is tied to the ring in local interconnect.
+proc mos_row {block type gen w l pattern nets names x0 yc pitch ring_y ring_net} {
+    global diff_shift pad_li
+    set count(A) 0
+    set count(B) 0
+    set count(D) 0
+    set x $x0
+    foreach letter $pattern {
+        set name [dict get $names $letter][string index abcd $count($letter)]
+        incr count($letter)
+        device $name $gen $x [expr {$yc + $diff_shift($type)}] w $w l $l nf 1 guard 0 botc 0 topc 1
+        set xs [expr {$x - $l / 2.0 - 0.145}]
+        set xd [expr {$x + $l / 2.0 + 0.145}]
+        set bottom [expr {$yc - $w / 2.0 + 0.1}]
+        set pad [expr {$yc + $w / 2.0 + 0.3}]
+        if {$letter eq "D"} {
+            rect li [expr {$xs - 0.085}] [expr {$yc + $w / 2.0 - 0.3}] \
+                [expr {$xd + 0.085}] [expr {$yc + $w / 2.0 + $pad_li($type) + 0.1}]
+            vwire li $x [expr {$yc + $w / 2.0}] $ring_y
+            stub $ring_net $block $xs $bottom
+        } else {
+            lassign [dict get $nets $letter] gate drain source
+            stub $gate $block.top $x $pad
+            stub $drain $block $xd $bottom
+            stub $source $block $xs $bottom
+        }
+        if {$x < $x0 + ([llength $pattern] - 1.5) * $pitch} {
+            tap_strip $type [expr {$x + $pitch / 2.0}] [expr {$yc - $w / 2.0}] [expr {$yc + $w / 2.0}] $ring_y
+        }
+        set x [expr {$x + $pitch}]
+    }
+    return [expr {$x - $pitch}]
+}
+
+# LOAD BLOCK
+# Poly resistors at the bottom, the degenerated nfet mirror and the driver above.
+set res_half [expr {max($deg_l, $rz_l) / 2.0 + 2.1}]
+set load_ring_y0 0.0
+tracks res.bottom {deg0 deg1 rz} 1.2 1
+set res_y [expr {1.2 + 2 * $track_pitch + 1.5 + $res_half}]
+set res_top_nets {src3 src4 mid_a mid_b vss first comp}
+set y [tracks res.top $res_top_nets [expr {$res_y + $res_half + 1.2}] 1]
+set y [tracks load {src4 src3 vss out first mirror} [expr {$y + 1.2}] 1]
+set load_yc [expr {$y + 1.0 + $load_w / 2.0}]
+set y [tracks load.top {mirror first} [expr {$load_yc + $load_w / 2.0 + 1.2}] 1]
+set load_ring_y1 [expr {$y + 1.2}]
+
+set load_x0 [expr {3.6 + $load_l / 2.0}]
+set load_pitch [expr {$load_l + 2.0}]
+set x [mos_row load n sky130_fd_pr__nfet_01v8 $load_w $load_l $load_pattern \
+    {A {mirror mirror src3} B {mirror first src4}} {A xm3 B xm4 D xmld} \
+    $load_x0 $load_yc $load_pitch $load_ring_y1 vss]
+set driver_x [expr {$x + $load_l / 2.0 + $driver_l / 2.0 + 2.5}]
+set driver_yc [expr {$load_yc + $load_w / 2.0 - $driver_w / 2.0}]
+device xm6 sky130_fd_pr__nfet_01v8 $driver_x [expr {$driver_yc + $diff_shift(n)}] \
+    w $driver_w l $driver_l nf 1 guard 0 botc 0 topc 1
+stub first load.top $driver_x [expr {$driver_yc + $driver_w / 2.0 + 0.3}]
+stub out load [expr {$driver_x + $driver_l / 2.0 + 0.145}] [expr {$driver_yc - $driver_w / 2.0 + 0.1}]
+stub vss load [expr {$driver_x - $driver_l / 2.0 - 0.145}] [expr {$driver_yc - $driver_w / 2.0 + 0.1}]
+
+# Degeneration strings and the nulling resistor
+# Segments of one side join alternately at the bottom and at the top. The
+# source end is the top of the first segment and vss the top of the last.
+set res_x0 [expr {3.6 + 0.7}]
+set x $res_x0
+set position 0
+foreach letter $deg_pattern {
+    set name [string tolower "xr${letter}${position}"]
+    device $name sky130_fd_pr__res_high_po_1p41 $x $res_y w 1.41 l $deg_l nx 1 guard 0
+    set res_xs($position) $x
+    set res_letter($position) $letter
+    incr position
+    set x [expr {$x + $res_pitch}]
+}
+set deg_top [expr {$res_y + $deg_l / 2.0 + 1.0}]
+set deg_bottom [expr {$res_y - $deg_l / 2.0 - 1.0}]
+# The two bottom tracks are shared so that no joins of one track overlap.
+set bottom_track {A0 deg0 A2 deg1 B0 deg1 B2 deg0}
+foreach side {A B} source {src3 src4} {
+    set chain {}
+    foreach position [lsort -integer [array names res_letter]] {
+        if {$res_letter($position) eq $side} {lappend chain $res_xs($position)}
+    }
+    set last [expr {[llength $chain] - 1}]
+    stub $source res.top [lindex $chain 0] $deg_top
+    stub vss res.top [lindex $chain $last] $deg_top
+    for {set index 0} {$index < $last} {incr index} {
+        set xa [lindex $chain $index]
+        set xb [lindex $chain [expr {$index + 1}]]
+        if {$index % 2 == 0} {
+            set ty $track_y([dict get $bottom_track $side$index].res.bottom)
+            foreach xr [list $xa $xb] {
+                vwire m1 $xr $deg_bottom $ty
+                via1 $xr $ty
+            }
+            hwire m2 $ty $xa $xb
+        } else {
+            set ty $track_y([expr {$side eq "A" ? "mid_a" : "mid_b"}].res.top)
+            foreach xr [list $xa $xb] {
+                vwire m1 $xr $deg_top $ty
+                via1 $xr $ty
+            }
+            hwire m2 $ty $xa $xb
+        }
+    }
+}
+foreach position [array names res_letter] {
+    if {$res_letter($position) ne "D"} continue
+    set xr $res_xs($position)
+    stub vss res.top $xr $deg_top
+    vwire li $xr $deg_bottom $load_ring_y0 0.3
+}
+set rz_x0 [expr {$x + 0.5}]
+set rz_top [expr {$res_y + $rz_l / 2.0 + 1.0}]
+set rz_bottom [expr {$res_y - $rz_l / 2.0 - 1.0}]
+device xrz0 sky130_fd_pr__res_high_po_1p41 $rz_x0 $res_y w 1.41 l $rz_l nx 1 guard 0
+device xrz1 sky130_fd_pr__res_high_po_1p41 [expr {$rz_x0 + $res_pitch}] $res_y w 1.41 l $rz_l nx 1 guard 0
+stub first res.top $rz_x0 $rz_top
+stub comp res.top [expr {$rz_x0 + $res_pitch}] $rz_top
+foreach xr [list $rz_x0 [expr {$rz_x0 + $res_pitch}]] {
+    vwire m1 $xr $rz_bottom $track_y(rz.res.bottom)
+    via1 $xr $track_y(rz.res.bottom)
+}
+hwire m2 $track_y(rz.res.bottom) $rz_x0 [expr {$rz_x0 + $res_pitch}]
+
+# Source jumpers from the mirror tracks down to the strings
+set jumper_x 2.2
+foreach net {src3 src4} {
+    reach $net.load $jumper_x
+    reach $net.res.top $jumper_x
+    vwire m3 $jumper_x $track_y($net.res.top) $track_y($net.load) 0.4
+    via2 $jumper_x $track_y($net.res.top)
+    via2 $jumper_x $track_y($net.load)
+    set jumper_x [expr {$jumper_x - 1.2}]
+}
+
+set load_ring_x0 [expr {$jumper_x - 0.2}]
+set load_ring_x1 [expr {max($driver_x + $driver_l / 2.0 + 1.5, $rz_x0 + $res_pitch + 2.0)}]
+box values [um $load_ring_x0] [um $load_ring_y0] [um $load_ring_x1] [um $load_ring_y1]
+sky130::subconn_guard_draw
+
+# INPUT PAIR
+set pair_ring_y0 [expr {$load_ring_y1 + 3.0}]
+set y [tracks pair {first mirror tail vdd} [expr {$pair_ring_y0 + 1.2}] 1]
+set pair_yc [expr {$y + 1.0 + $pair_w / 2.0}]
+set y [tracks pair.top {inn inp} [expr {$pair_yc + $pair_w / 2.0 + 1.2}] 1]
+set pair_ring_y1 [expr {$y + 1.2}]
+set pair_x0 [expr {$load_ring_x0 + 1.5 + $pair_l / 2.0}]
+set pair_pitch [expr {$pair_l + 2.0}]
+set x [mos_row pair p sky130_fd_pr__pfet_01v8_lvt $pair_w $pair_l $pair_pattern \
+    {A {inn mirror tail} B {inp first tail}} {A xm1 B xm2 D xmpd} \
+    $pair_x0 $pair_yc $pair_pitch $pair_ring_y1 vdd]
+set pair_ring_x1 [expr {$x + $pair_l / 2.0 + 1.5}]
+box values [um $load_ring_x0] [um $pair_ring_y0] [um $pair_ring_x1] [um $pair_ring_y1]
+sky130::nwell_draw
+
+# BIAS MIRROR
+# The diode sits in the middle, between the tail units and the second-stage loads.
+set stage_left [expr {$stage_units / 2}]
+set tail_left [expr {$tail_units / 2}]
+set bias_pattern [list D]
+for {set index 0} {$index < $stage_left} {incr index} {lappend bias_pattern S}
+for {set index 0} {$index < $tail_left} {incr index} {lappend bias_pattern T}
+lappend bias_pattern M
+for {set index $tail_left} {$index < $tail_units} {incr index} {lappend bias_pattern T}
+for {set index $stage_left} {$index < $stage_units} {incr index} {lappend bias_pattern S}
+lappend bias_pattern D
+
+set bias_ring_y0 [expr {$pair_ring_y1 + 3.0}]
+set y [tracks bias {out tail ibias vdd} [expr {$bias_ring_y0 + 1.2}] 1]
+set bias_yc [expr {$y + 1.0 + $unit_w / 2.0}]
+set y [tracks bias.top {ibias} [expr {$bias_yc + $unit_w / 2.0 + 1.2}] 1]
+set bias_ring_y1 [expr {$y + 1.2}]
+set bias_pitch [expr {$unit_l + 2.0}]
+set x [expr {$load_ring_x0 + 1.5 + $unit_l / 2.0}]
+set count(S) 0
+set count(T) 0
+set count(D) 0
+foreach letter $bias_pattern {
+    switch $letter {
+        M {set name xmb; set drain ibias}
+        T {incr count(T); set name xmt$count(T); set drain tail}
+        S {set name xm7[string index abcdefghijklmnop $count(S)]; incr count(S); set drain out}
+        D {set name xmbd$count(D); incr count(D)}
+    }
+    device $name sky130_fd_pr__pfet_01v8_lvt $x [expr {$bias_yc + $diff_shift(p)}] \
+        w $unit_w l $unit_l nf 1 guard 0 botc 0 topc 1
+    set xs [expr {$x - $unit_l / 2.0 - 0.145}]
+    set xd [expr {$x + $unit_l / 2.0 + 0.145}]
+    set bottom [expr {$bias_yc - $unit_w / 2.0 + 0.1}]
+    if {$letter eq "D"} {
+        rect li [expr {$xs - 0.085}] [expr {$bias_yc + $unit_w / 2.0 - 0.3}] \
+            [expr {$xd + 0.085}] [expr {$bias_yc + $unit_w / 2.0 + $pad_li(p) + 0.1}]
+        vwire li $x [expr {$bias_yc + $unit_w / 2.0}] $bias_ring_y1
+        stub vdd bias $xs $bottom
+    } else {
+        stub ibias bias.top $x [expr {$bias_yc + $unit_w / 2.0 + 0.3}]
+        stub vdd bias $xs $bottom
+        stub $drain bias $xd $bottom
+    }
+    set x [expr {$x + $bias_pitch}]
+}
+set bias_ring_x1 [expr {$x - $bias_pitch + $unit_l / 2.0 + 1.5}]
+box values [um $load_ring_x0] [um $bias_ring_y0] [um $bias_ring_x1] [um $bias_ring_y1]
+sky130::nwell_draw
+
+# CHANNEL
+set channel_x [expr {max($load_ring_x1, $pair_ring_x1, $bias_ring_x1) + 2.0}]
+set column_x [dict create]
+set x $channel_x
+foreach net $columns {
+    dict set column_x $net $x
+    set x [expr {$x + $column_pitch}]
+}
+
+# MILLER CAPACITOR
+# The generator leaves the bottom plates of an array apart, so their gaps are
+# filled with metal3 here, and the top plates are joined by a metal4 bar above.
+set cc_pitch_x [expr {$cc_side + 3.06}]
+set cc_pitch_y [expr {$cc_side + 1.6}]
+set cc_half_x [expr {($cc_nx * $cc_pitch_x - 1.2) / 2.0}]
+set cc_half_y [expr {($cc_ny * $cc_pitch_y - 1.2) / 2.0}]
+set lowest_track [expr {min($track_y(src3.res.top), $track_y(comp.res.top))}]
+set cc_x0 [expr {$load_ring_x1 + 4.0}]
+set cc_xc [expr {$cc_x0 + $cc_half_x}]
+set cc_yc [expr {$lowest_track - 5.0 - $cc_half_y}]
+device xcc sky130_fd_pr__cap_mim_m3_1 $cc_xc $cc_yc w $cc_side l $cc_side nx $cc_nx ny $cc_ny
+set cc_y0 [expr {$cc_yc - $cc_half_y}]
+set cc_y1 [expr {$cc_yc + $cc_half_y}]
+for {set column 0} {$column < $cc_nx - 1} {incr column} {
+    set gx [expr {$cc_x0 + $column * $cc_pitch_x + $cc_side + 1.86}]
+    rect m3 $gx $cc_y0 [expr {$gx + 1.2}] $cc_y1
+}
+for {set row 0} {$row < $cc_ny - 1} {incr row} {
+    set gy [expr {$cc_y0 + $row * $cc_pitch_y + $cc_side + 0.4}]
+    rect m3 $cc_x0 $gy [expr {$cc_xc + $cc_half_x}] [expr {$gy + 1.2}]
+}
+set bar_y [expr {$cc_y1 + 0.6 + 1.5}]
+for {set column 0} {$column < $cc_nx} {incr column} {
+    set cx [expr {$cc_x0 + $column * $cc_pitch_x + 0.395}]
+    rect m4 $cx [expr {$cc_y1 + 0.3}] [expr {$cx + $cc_side - 0.39}] $bar_y
+}
+# Metal3 of another net must keep 1.34 um from the capacitor.
+set comp_x [expr {$cc_x0 - 2.0}]
+hwire m4 $bar_y [expr {$comp_x - 0.3}] [expr {$cc_xc + $cc_half_x - 2.0}] 1.0
+reach comp.res.top [expr {$comp_x - 0.8}]
+via2 [expr {$comp_x - 0.8}] $track_y(comp.res.top)
+hwire m3 $track_y(comp.res.top) [expr {$comp_x - 0.8}] $comp_x 0.5
+via3 $comp_x $track_y(comp.res.top)
+vwire m4 $comp_x $track_y(comp.res.top) $bar_y 0.6
+set out_x [expr {$cc_x0 + 1.0}]
+reach out.load $out_x
+via2 $out_x $track_y(out.load)
+vwire m3 $out_x [expr {$cc_y1 - 0.1}] $track_y(out.load) 0.4
+
+# TRACKS AND COLUMNS
+foreach key [array names track_x0] {
+    set net $track_net($key)
+    set ty $track_y($key)
+    if {[dict exists $column_x $net]} {
+        set cx [dict get $column_x $net]
+        reach $key $cx
+        via2 $cx $ty
+        lappend column_ys($net) $ty
+    }
+    hwire m2 $ty [expr {$track_x0($key) - 0.22}] [expr {$track_x1($key) + 0.22}]
+}
+foreach net $columns {
+    set ys [lsort -real $column_ys($net)]
+    vwire m3 [dict get $column_x $net] [lindex $ys 0] [lindex $ys end] 0.4
+}
+
+# PORTS
+proc pin {name layer x y index} {
+    square $layer $x $y 0.1
+    label $name c $layer
+    port make $index
+}
+pin vdd m3 [dict get $column_x vdd] [lindex [lsort -real $column_ys(vdd)] end] 1
+pin vss m3 [dict get $column_x vss] [lindex [lsort -real $column_ys(vss)] end] 2
+pin inp m2 $track_x0(inp.pair.top) $track_y(inp.pair.top) 3
+pin inn m2 $track_x0(inn.pair.top) $track_y(inn.pair.top) 4
+pin out m3 [dict get $column_x out] [lindex [lsort -real $column_ys(out)] end] 5
+pin ibias m3 [dict get $column_x ibias] [lindex [lsort -real $column_ys(ibias)] end] 6
+
+# OUTPUT
+select top cell
+set size [lmap value [box values] {expr {$value / 200.0}}]
+puts "tamgauge_ota bbox $size um"
+drc on
+drc check
+drc catchup
+foreach {why boxes} [drc listall why] {
+    puts "drc: $why ([llength $boxes]) [lrange $boxes 0 2]"
+}
+gds write $top.gds
+quit -noprompt
