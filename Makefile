@@ -46,13 +46,13 @@ sim: netlists
 bench-tests:
 	$(TCLSH) tests/bench_tests.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: check-generated bench-tests signoff
+test: check-generated bench-tests layout signoff
 
 clean:
 	rm -rf build

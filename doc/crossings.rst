@@ -7,13 +7,14 @@ figure comes from signoff sim on the netlist named in its section, and
 failures are kept as they came.
 
 .. cmrange begin
+
 Input common-mode range
 -----------------------
 
 The channel and gain testbenches run with the bridge excited from 0.9,
 1.0 and 1.1 V, so the input common mode is 0.45, 0.5 and 0.55 V
 (``signoff sim signoff/tamgauge.toml channel gain --at bridge_excitation=0.9,1.0,1.1``,
-netlist: schematic).
+netlist: tamgauge_ota extracted, tamgauge_bias, tamgauge_midrail, tamgauge_gain_network schematic).
 
 .. list-table:: Channel error_pct and gain error_pct (%)
    :header-rows: 1
@@ -26,57 +27,58 @@ netlist: schematic).
      - gain, 0.5 V
      - gain, 0.55 V
    * - tt
-     - 0.6472
-     - 0.5787
-     - 0.5234
-     - -0.3017
-     - -0.2852
-     - -0.2736
+     - 0.2304
+     - 0.2137
+     - 0.1984
+     - -0.1225
+     - -0.118
+     - -0.1141
    * - ss_cold
-     - 0.5239
-     - 0.481
-     - 0.44
-     - -0.2719
-     - -0.265
-     - -0.2583
+     - 0.2228
+     - 0.2068
+     - 0.1907
+     - -0.1273
+     - -0.1231
+     - -0.1186
    * - ss_hot
-     - 0.8909
-     - 0.7049
-     - 0.59
-     - -0.4885
-     - -0.4058
-     - -0.3627
+     - 0.2603
+     - 0.2368
+     - 0.2172
+     - -0.1486
+     - -0.1404
+     - -0.134
    * - ff_hot
-     - 2.189
-     - 1.346
-     - 0.9639
-     - -0.9035
-     - -0.5844
-     - -0.4523
+     - 0.2872
+     - 0.2528
+     - 0.2276
+     - -0.1392
+     - -0.1286
+     - -0.121
    * - ff_hot_low_supply
-     - 4.968
-     - 2.378
-     - 1.404
-     - -3.028
-     - -1.538
-     - -0.9181
+     - 0.414
+     - 0.3428
+     - 0.2981
+     - -0.2373
+     - -0.2022
+     - -0.1811
 
 Verdicts as signoff printed them:
 
-- ``gain_error, missed on the schematic: -3.02831 % (at least -3, at most 3) at ff_hot_low_supply bridge_excitation=0.9; 15 values from -3.0283 to -0.25831, 1 outside``
-- ``channel_typical, met on the schematic: 0.647219 % (at most 3) at tt bridge_excitation=0.9; 3 values from 0.52338 to 0.64722``
-- ``channel, missed on the schematic: 4.96758 % (at most 3) at ff_hot_low_supply bridge_excitation=0.9; 15 values from 0.44 to 4.9676, 1 outside``
+- ``gain_error, met on the schematic: -0.23727 % (at least -3, at most 3) at ff_hot_low_supply bridge_excitation=0.9; 15 values from -0.23727 to -0.1141``
+- ``channel_typical, met on the schematic: 0.23041 % (at most 3) at tt bridge_excitation=0.9; 3 values from 0.19838 to 0.23041``
+- ``channel, met on the schematic: 0.41405 % (at most 3) at ff_hot_low_supply bridge_excitation=0.9; 15 values from 0.19065 to 0.41405``
 
 .. cmrange end
 
 .. crossings begin
+
 Crossings of the ranges
 -----------------------
 
 Each block's shortest testbench runs once at the crossings that the
 specification's ranges allow beyond the five corners
 (``signoff sim crossings/tamgauge_crossings.toml startup op loop ac gain channel``,
-netlist: schematic).
+netlist: tamgauge_ota extracted, tamgauge_bias, tamgauge_midrail, tamgauge_gain_network schematic).
 
 .. list-table:: Figures at the crossings
    :header-rows: 1
@@ -89,114 +91,113 @@ netlist: schematic).
      - ff_hot_high_passives
      - ff_hot_low_supply_high_passives
    * - start-up (us)
-     - 12.06
-     - 13.06
-     - 12.69
-     - 11.43
-     - 11.84
-     - 12.27
+     - 12.08
+     - 13.1
+     - 12.65
+     - 11.44
+     - 11.85
+     - 12.32
    * - OTA1 margin (mV)
-     - 367.6
-     - 254.9
-     - 179.6
-     - 218.9
-     - 184.5
-     - 137.8
+     - 422.9
+     - 255
+     - 179.3
+     - 280.8
+     - 215.6
+     - 214.1
    * - OTA2 margin (mV)
-     - 429.7
-     - 254.9
-     - 179.6
-     - 226.5
-     - 184.4
-     - 137.7
+     - 504.2
+     - 255
+     - 179.3
+     - 280.8
+     - 215.6
+     - 214.1
    * - buffer margin (mV)
-     - 411.1
-     - 241.5
-     - 216
-     - 243.8
-     - 179.8
+     - 413
+     - 242.6
+     - 216.9
+     - 244.5
      - 178.3
+     - 177.2
    * - bias margin (mV)
-     - 527.5
+     - 527.4
      - 541.9
-     - 561.3
-     - 424.2
-     - 246.5
-     - 245.8
+     - 561.4
+     - 424.3
+     - 246.3
+     - 245.6
    * - PM OTA1 (deg)
-     - 89.64
-     - 85.63
-     - 79.85
-     - 75.35
-     - 90.25
-     - 88
+     - 76.42
+     - 75.39
+     - 73.16
+     - 72.21
+     - 77.49
+     - 76.78
    * - PM OTA2 (deg)
-     - 88.51
-     - 88.58
-     - 88.43
-     - 88.39
-     - 88.67
-     - 88.84
+     - 81.67
+     - 82.13
+     - 82.23
+     - 82.03
+     - 81.56
+     - 81.9
    * - PM buffer (deg)
-     - 70.42
-     - 71.54
-     - 70.35
-     - 67.43
-     - 69.38
-     - 69.59
+     - 69.05
+     - 70.15
+     - 69.02
+     - 66.16
+     - 68.01
+     - 68.22
    * - gain OTA1 (dB)
-     - 62.47
-     - 61.68
-     - 61.19
-     - 56.48
-     - 57.05
-     - 52.69
+     - 80.84
+     - 80.13
+     - 79.99
+     - 79.31
+     - 79.65
+     - 78.32
    * - gain OTA2 (dB)
-     - 90.38
-     - 89.63
-     - 89.32
-     - 85.14
-     - 85.9
-     - 81.32
+     - 95.58
+     - 94.81
+     - 94.92
+     - 94.92
+     - 95.21
+     - 93.51
    * - bandwidth (kHz)
-     - 7.27
-     - 6.664
-     - 8.692
-     - 8.527
-     - 5.48
-     - 5.125
+     - 7.984
+     - 7.275
+     - 9.472
+     - 9.361
+     - 6.099
+     - 5.712
    * - gain error (%)
-     - -0.2511
-     - -0.2712
-     - -0.2812
-     - -0.5808
-     - -0.3701
-     - -0.7254
+     - -0.1181
+     - -0.1217
+     - -0.1195
+     - -0.1557
+     - -0.1225
+     - -0.1686
    * - channel error (%)
-     - 0.5637
-     - 0.4917
-     - 0.5109
-     - 0.9555
-     - 0.91
-     - 1.289
+     - 0.2287
+     - 0.2041
+     - 0.2012
+     - 0.2638
+     - 0.2424
+     - 0.2859
 
 Verdicts as signoff printed them:
 
-- ``gain_error, met on the schematic: -0.725381 % (at least -3, at most 3) at ff_hot_low_supply_high_passives; 6 values from -0.72538 to -0.2511``
-- ``bandwidth, met on the schematic: 5.1245 kHz (at least 2) at ff_hot_low_supply_high_passives; 6 values from 5.1245 to 8.6921``
-- ``phase_margin_ota1, met on the schematic: 75.3517 deg (at least 55) at ss_hot_low_passives; 6 values from 75.352 to 90.253``
-- ``phase_margin_ota2, met on the schematic: 88.387 deg (at least 55) at ss_hot_low_passives; 6 values from 88.387 to 88.84``
-- ``phase_margin_buffer, met on the schematic: 67.4282 deg (at least 55) at ss_hot_low_passives; 6 values from 67.428 to 71.542``
-- ``reference_startup, met on the schematic: 13.0626 us (at most 100) at tt_cold_low_supply; 6 values from 11.432 to 13.063``
-- ``channel_typical, met on the schematic: 1.28909 % (at most 3) at ff_hot_low_supply_high_passives; 6 values from 0.49169 to 1.2891``
-- ``channel, met on the schematic: 1.28909 % (at most 3) at ff_hot_low_supply_high_passives; 6 values from 0.49169 to 1.2891``
-- ``op_margin_ota1, met on the schematic: 137.8 mV (at least 50) at ff_hot_low_supply_high_passives; 6 values from 137.8 to 367.6``
-- ``op_margin_ota2, met on the schematic: 137.7 mV (at least 50) at ff_hot_low_supply_high_passives; 6 values from 137.7 to 429.7``
-- ``op_margin_buffer, met on the schematic: 178.3 mV (at least 50) at ff_hot_low_supply_high_passives; 6 values from 178.3 to 411.1``
-- ``op_margin_bias, met on the schematic: 245.8 mV (at least 50) at ff_hot_low_supply_high_passives; 6 values from 245.8 to 561.3``
-- ``dc_gain_ota1, missed on the schematic: 52.6852 dB (at least 86) at ff_hot_low_supply_high_passives; 6 values from 52.685 to 62.473, 6 outside``
-- ``dc_gain_ota2, missed on the schematic: 81.3165 dB (at least 86) at ff_hot_low_supply_high_passives; 6 values from 81.317 to 90.382, 3 outside``
-- ``gain_error_samples, missed on the schematic: 86.1552 % (at least -3, at most 3) at ff_hot_high_passives, 3sigma of 30 samples; 12 values from -77.03 to 86.155, 2 outside``
+- ``gain_error, met on the schematic: -0.16859 % (at least -3, at most 3) at ff_hot_low_supply_high_passives; 6 values from -0.16859 to -0.11807``
+- ``bandwidth, met on the schematic: 5.71229 kHz (at least 2) at ff_hot_low_supply_high_passives; 6 values from 5.7123 to 9.4717``
+- ``phase_margin_ota1, met on the schematic: 72.2064 deg (at least 55) at ss_hot_low_passives; 6 values from 72.206 to 77.492``
+- ``phase_margin_ota2, met on the schematic: 81.5646 deg (at least 55) at ff_hot_high_passives; 6 values from 81.565 to 82.232``
+- ``phase_margin_buffer, met on the schematic: 66.1581 deg (at least 55) at ss_hot_low_passives; 6 values from 66.158 to 70.151``
+- ``reference_startup, met on the schematic: 13.1029 us (at most 100) at tt_cold_low_supply; 6 values from 11.438 to 13.103``
+- ``channel_typical, met on the schematic: 0.285928 % (at most 3) at ff_hot_low_supply_high_passives; 6 values from 0.2012 to 0.28593``
+- ``channel, met on the schematic: 0.285928 % (at most 3) at ff_hot_low_supply_high_passives; 6 values from 0.2012 to 0.28593``
+- ``op_margin_ota1, met on the schematic: 179.3 mV (at least 50) at ss_cold_low_passives; 6 values from 179.3 to 422.9``
+- ``op_margin_ota2, met on the schematic: 179.3 mV (at least 50) at ss_cold_low_passives; 6 values from 179.3 to 504.2``
+- ``op_margin_buffer, met on the schematic: 177.2 mV (at least 50) at ff_hot_low_supply_high_passives; 6 values from 177.2 to 413``
+- ``op_margin_bias, met on the schematic: 245.6 mV (at least 50) at ff_hot_low_supply_high_passives; 6 values from 245.6 to 561.4``
+- ``dc_gain_ota1, missed on the schematic: 78.3241 dB (at least 86) at ff_hot_low_supply_high_passives; 6 values from 78.324 to 80.844, 6 outside``
+- ``dc_gain_ota2, met on the schematic: 93.5115 dB (at least 86) at ff_hot_low_supply_high_passives; 6 values from 93.511 to 95.578``
 
 Network temperature coefficient
 -------------------------------
@@ -218,50 +219,50 @@ scales the units' body capacitance, which the real coefficient does not.
      - OTA2, scaled
    * - ss_cold
      - 1.172
-     - 89.03
-     - 89.02
-     - 88.65
-     - 88.14
+     - 77.17
+     - 77.38
+     - 81.94
+     - 79.53
    * - ss_hot
      - 0.780
-     - 86.67
-     - 86.74
-     - 88.61
-     - 89.22
+     - 76.58
+     - 76.28
+     - 81.61
+     - 84.3
 
 Verdicts as signoff printed them for the scaled network:
 
-- ``phase_margin_ota1, met on the schematic: 89.0182 deg (at least 55) at ss_cold``
-- ``phase_margin_ota2, met on the schematic: 88.1372 deg (at least 55) at ss_cold``
-- ``phase_margin_buffer, met on the schematic: 73.9253 deg (at least 55) at ss_cold``
-- ``dc_gain_ota1, missed on the schematic: 63.2816 dB (at least 86) at ss_cold``
-- ``dc_gain_ota2, met on the schematic: 90.2904 dB (at least 86) at ss_cold``
-- ``phase_margin_ota1, met on the schematic: 86.7373 deg (at least 55) at ss_hot``
-- ``phase_margin_ota2, met on the schematic: 89.2212 deg (at least 55) at ss_hot``
-- ``phase_margin_buffer, met on the schematic: 70.6421 deg (at least 55) at ss_hot``
-- ``dc_gain_ota1, missed on the schematic: 56.8344 dB (at least 86) at ss_hot``
-- ``dc_gain_ota2, met on the schematic: 86.0153 dB (at least 86) at ss_hot``
+- ``phase_margin_ota1, met on the schematic: 77.3837 deg (at least 55) at ss_cold``
+- ``phase_margin_ota2, met on the schematic: 79.5299 deg (at least 55) at ss_cold``
+- ``phase_margin_buffer, met on the schematic: 72.4793 deg (at least 55) at ss_cold``
+- ``dc_gain_ota1, missed on the schematic: 81.2566 dB (at least 86) at ss_cold``
+- ``dc_gain_ota2, met on the schematic: 94.5878 dB (at least 86) at ss_cold``
+- ``phase_margin_ota1, met on the schematic: 76.2808 deg (at least 55) at ss_hot``
+- ``phase_margin_ota2, met on the schematic: 84.3032 deg (at least 55) at ss_hot``
+- ``phase_margin_buffer, met on the schematic: 69.2571 deg (at least 55) at ss_hot``
+- ``dc_gain_ota1, missed on the schematic: 78.0994 dB (at least 86) at ss_hot``
+- ``dc_gain_ota2, met on the schematic: 94.7538 dB (at least 86) at ss_hot``
 
 Extra capacitance on fb1
 ------------------------
 
 A 15.8 x 15.8 um cap_mim_m3_1 (about 0.5 pF) is added from fb1 to vss
-at ff_hot. OTA1's phase margin is 78.74 degrees
-without it and 77.08 degrees with it.
+at ff_hot. OTA1's phase margin is 72.94 degrees
+without it and 72.73 degrees with it.
 
-- ``phase_margin_ota1, met on the schematic: 77.0827 deg (at least 55) at ff_hot``
-- ``phase_margin_ota2, met on the schematic: 88.4866 deg (at least 55) at ff_hot``
-- ``phase_margin_buffer, met on the schematic: 66.2419 deg (at least 55) at ff_hot``
-- ``dc_gain_ota1, missed on the schematic: 53.6043 dB (at least 86) at ff_hot``
-- ``dc_gain_ota2, missed on the schematic: 83.1835 dB (at least 86) at ff_hot``
+- ``phase_margin_ota1, met on the schematic: 72.7267 deg (at least 55) at ff_hot``
+- ``phase_margin_ota2, met on the schematic: 82.0488 deg (at least 55) at ff_hot``
+- ``phase_margin_buffer, met on the schematic: 65.022 deg (at least 55) at ff_hot``
+- ``dc_gain_ota1, missed on the schematic: 78.8664 dB (at least 86) at ff_hot``
+- ``dc_gain_ota2, met on the schematic: 95.0792 dB (at least 86) at ff_hot``
 
 Gain spread over mismatch
 -------------------------
 
 The gain testbench runs over 30 fixed-seed mismatch samples at tt.
 
-- ``gain_error, met on the schematic: -0.285245 % (at least -3, at most 3) at tt``
-- ``gain_error_samples, met on the schematic: -0.6058066 % (at least -3, at most 3) at tt, 3sigma of 30 samples; 2 values from -0.60581 to -0.022939``
+- ``gain_error, met on the schematic: -0.11804 % (at least -3, at most 3) at tt``
+- ``gain_error_samples, met on the schematic: -0.3746535 % (at least -3, at most 3) at tt, 3sigma of 30 samples; 2 values from -0.37465 to 0.11148``
 
 .. crossings end
 

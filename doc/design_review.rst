@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before design work against the requirements alone. Each
+The plan was reviewed before design work against the requirements alone, and
+its changes after the first circuit were reviewed again (DR9 to DR12). Each
 finding below was shown with a failing case, and the plan was fixed before the
-first circuits were written. The last column says what covers the finding now
-and what is left to a later stage. Figures are from
-``signoff run signoff/tamgauge.toml`` on the schematic unless stated.
+circuits were written or changed. The last column says what covers the finding
+now. Figures are from ``signoff run signoff/tamgauge.toml`` with both OTAs
+extracted and the other blocks as schematics, at the five corners, unless
+stated. The crossings are recorded in doc/crossings.rst.
 
 .. list-table::
    :header-rows: 1
@@ -23,27 +25,32 @@ and what is left to a later stage. Figures are from
      - blocks gain_error and channel at ff_hot
      - The pair sits in its own n-well on vdd (tail at 1.005 V at ff_hot).
        Every device keeps Vds >= Vdsat + 50 mV.
-     - op testbench margins at every corner (least 164 mV, OTA1 at ff_hot);
-       gain (-0.58 %) and channel (1.35 %) at ff_hot. The crossing ff,
-       1.62 V, 125 C is a later stage and was not run.
+     - op testbench margins at every corner (least 210 mV, OTA1 at ss_cold);
+       gain (-0.20 %) and channel (0.34 %) at ff_hot_low_supply, also over
+       0.45 to 0.55 V of common mode (cmrange record, 0.41 % and -0.24 %
+       at worst). The ff, 1.62 V, 125 C crossing is now the locked corner
+       ff_hot_low_supply.
    * - DR2
      - OTA1 at a noise gain of 1.02 sees a pole from its input capacitance and
        R1 || R2 next to its crossover, and its phase margin falls to 42 to
        55 degrees at ff_hot.
      - blocks phase_margin_ota1
-     - Cf of 9.8 pF (70 x 70 um MIM) across R2 puts a zero above the pole.
-       The simulated input capacitance is about 2 pF.
-     - loop testbench at every corner (78.7 degrees at ff_hot); ac at ss_hot
-       (5.34 kHz). The run with 0.5 pF added on fb1 at ff_hot is a later
-       stage and was not run.
+     - Cf of 13 pF (80.5 x 80.5 um MIM) across R2 puts a zero above the pole.
+       The simulated capacitance on fb1 is 1.8 to 2.0 pF.
+     - loop testbench at every corner (72.4 degrees at ff_hot_low_supply); ac
+       at ss_hot (5.95 kHz); ota_loop on the extracted OTA (71.2 degrees at
+       ff_hot_low_supply); with 0.5 pF of MIM added on fb1 at ff_hot,
+       72.7 degrees against 72.9 (crossings record).
    * - DR3
      - R2 and R3 of two small units give a ratio error e of 1.4 % sigma, so
        CMRR is 71 dB at one sigma and the gain spread reaches 3 % at 3 sigma.
      - misses cmrr, gain yield risk
-     - Every arm is 28 units of one res_xhigh_po (1.41/118 um), R2 and R3 as
-       seven strings of four, so the ratio holds by count.
-     - cmrr testbench over 30 samples prints e (0.147 % sigma at tt). The
-       30-sample gain run outside CI is a later stage and was not run.
+     - Every arm is 49 units, by count: R1 and R2 of a 1 MOhm unit (0.69/317
+       um), R3 and R4 of a 0.5 MOhm unit (0.69/158.5 um), R2 and R3 as seven
+       strings of seven.
+     - cmrr testbench over 30 samples prints e (0.117 % sigma at tt, -0.26 to
+       +0.24 %). The 30-sample gain run reads mean and three sigma from
+       -0.37 to +0.11 % (crossings record).
    * - DR4
      - CMRR and the output level depend on each OTA's DC gain with its real
        load, and OTA1 drives 100 kOhm. The buffer's output resistance in
@@ -51,10 +58,11 @@ and what is left to a later stage. Figures are from
      - likely misses cmrr, risk for channel
      - At least 86 dB of DC gain in each OTA with its load, a low buffer
        output resistance, and cmrr measured on out against ground.
-     - op testbench DC gain rows, both missed and pending (OTA1 57.6 dB,
-       OTA2 83.6 dB at ff_hot); cmrr testbench on out against ground
-       (69.3 dB, stretch, missed). The buffer's output resistance is 43 kOhm
-       at tt (midrail testbench) and was not lowered.
+     - loop testbench DC gain rows, the Tian loop gain over the feedback
+       factor (OTA2 93.1 dB at worst, met; OTA1 77.4 dB at
+       ff_hot_low_supply, missed and pending after three attempts); cmrr on
+       out against ground, 80.07 dB worst of 30 samples (stretch, met). The
+       buffer's 44 kOhm output resistance now works against R1 = 49 MOhm.
    * - DR5
      - A dead reference passes supply_current, offset_sigma and
        reference_startup, and a start-up that never turns off passes too.
@@ -71,8 +79,9 @@ and what is left to a later stage. Figures are from
        0.07 V at ss_cold.
      - risk for vmid and pm_buffer
      - nfet_01v8_lvt pair with an nfet tail; ibias_mid is a sourcing leg.
-     - op testbench buffer margin at every corner (231 mV at ss_cold);
-       pm_buffer at ss_cold (74.0 degrees).
+     - op testbench buffer margin at every corner (189 mV at worst,
+       ff_hot_low_supply; 232 mV at ss_cold); pm_buffer at ss_cold
+       (72.5 degrees).
    * - DR7
      - ngspice drops res_xhigh_po's temperature coefficient, so at -40 C the
        real R1 || R2 is about 18 % higher than simulated and CI reads OTA1's
@@ -80,8 +89,9 @@ and what is left to a later stage. Figures are from
      - risk for phase_margin_ota1 at ss_cold
      - With Cf the pole and the zero move together.
      - the loop testbench at ss_cold and ss_hot with the network's units
-       scaled by the card's coefficients, recorded in the crossings note. This
-       is a later stage and was not run.
+       scaled by the card's coefficients (crossings record): OTA1 77.4 and
+       76.3 degrees against 77.2 and 76.6 as simulated, OTA2 79.5 and
+       84.3 degrees.
    * - DR8
      - Verilog-A noise acts only in .noise, so a noise record of the model in
        time shows numerical noise only.
@@ -90,3 +100,43 @@ and what is left to a later stage. Figures are from
        as an estimate.
      - a make target that compares the record's rms with .noise within 10 %.
        The model is a later stage and is not built.
+   * - DR9
+     - Raising R3 and R4 puts their body capacitance into OTA2's loop. A
+       49 MOhm R4 of w = 0.69 um units lags about 18 degrees at OTA2's 6 kHz
+       crossover, and four times that at w = 1.41 um.
+     - blocks phase_margin_ota2 and bandwidth
+     - R3 and R4 use their own 0.5 MOhm unit at w = 0.69 um, so R4 is
+       24.5 MOhm with 0.53 pF of body, an RC of 13 us. R1 and R2 rise on a
+       unit of their own.
+     - loop testbench pm_ota2_deg at every corner (81.6 degrees at worst);
+       ac testbench at ss_cold (5.84 kHz).
+   * - DR10
+     - Scaling Cf down with R2 lets OTA1's feedback factor collapse above the
+       network's pole, and its phase margin falls to about 45 degrees.
+     - blocks phase_margin_ota1 and ota_phase_margin
+     - Cf stays at 13 pF with R2 = 1 MOhm, so Cf/(Cf + C_fb1) is about 0.86
+       at tt and 0.85 at ff_hot.
+     - loop testbench pm_ota1_deg (72.4 degrees at worst); ota_loop
+       pm_deg on the extracted OTA (71.2 degrees at worst); 0.5 pF more on
+       fb1 at ff_hot (72.7 degrees, crossings record).
+   * - DR11
+     - A model that holds only each OTA's A0 and GBW predicts GBW/50 and
+       misses the channel's bandwidth by more than 10 %, because the
+       network's dynamics move it.
+     - blocks model_bandwidth
+     - The model carries each OTA's second pole and the network's R and C
+       values, taken from block simulations at the same corner.
+     - model testbench bw_error_pct at every corner. The model is not built
+       yet, and the row is pending. The channel now reads 7.37 kHz at tt
+       (ac testbench), which the model must match.
+   * - DR12
+     - The 86 dB target for each OTA's DC gain with its real load cannot be
+       reached by raising R3 alone.
+     - dc_gain_ota1 and dc_gain_ota2 at ff_hot_low_supply
+     - The gain is added inside the OTA: a 40/7 um load with 0.10 V of
+       degeneration restores the pair's Vsd, and a 24/4 um driver with 5 uA
+       raises gm6.
+     - loop testbench gain rows, with known-answer cases loop_loaded_gain,
+       loop_loaded_half_gain and loop_low_gain. OTA2 reads 93.1 dB at worst,
+       met. OTA1 reads 77.4 to 80.3 dB, missed after three recorded attempts
+       and pending.

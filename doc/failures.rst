@@ -39,8 +39,8 @@ OTA DC gain with its real load (attempt 3)
 
 - Symptom: with the load at 40/7 um, a 0.10 V degeneration drop, a 24/4 um
   driver and ten second-stage load units (5 uA), OTA1 reaches 64.6 to
-  67.7 dB with R3 = 100 kOhm and 77.4 to 80.3 dB with a trial network of
-  R3 = 0.5 MOhm, against 86 dB. OTA2 now reaches 90.1 dB or more at every
+  67.7 dB with R3 = 100 kOhm and 77.4 to 80.3 dB with R3 = 0.5 MOhm, the
+  network's value since, against 86 dB (extracted OTA). OTA2 now reaches 90.1 dB or more at every
   corner (loop testbench, Tian loop gain over the feedback factor).
 - Cause: four limits stack up.
 
@@ -54,7 +54,7 @@ OTA DC gain with its real load (attempt 3)
   - OTA1's second stage gains gm6 (R3 || ro6 || ro7), with ro6 || ro7 near
     2.3 MOhm, so 19 dB at R3 = 100 kOhm and 32 dB at 0.5 MOhm.
   - More second-stage current gives about 2.7 dB a doubling (76.9, 79.8
-    and 81.6 dB at 4, 6 and 8 uA, ff_hot_low_supply, trial network),
+    and 81.6 dB at 4, 6 and 8 uA, ff_hot_low_supply, R3 = 0.5 MOhm),
     because ro6 falls as gm6 rises. With gm6 at its weak-inversion limit
     and ideal loads, the stage stack reaches 86.6 dB at R3 = 0.5 MOhm and
     72.7 dB at 100 kOhm.
@@ -153,3 +153,76 @@ DC testbenches at zero supply
 - Cause: the supply and the bridge excitation were PWL ramps only, so DC and
   AC analyses took their value at time zero, which is 0 V.
 - Fix: both sources carry a DC value beside the ramp.
+
+CMRR testbench on mismatch samples
+----------------------------------
+
+- Symptom: 2 of 30 samples stopped with "argument out of range for db" once
+  R1 and R2 had risen (cmrr testbench, tt, schematic).
+- Cause: with the systematic common-mode gain small, the ratio error e turned
+  it negative on some samples.
+- Fix: the testbench takes the magnitude before db().
+
+R1 at 98 MOhm
+-------------
+
+- Symptom: with a 2 MOhm unit for R1 and R2, CMRR still read 79.5 dB on one
+  sample of 30 (cmrr testbench, tt, schematic).
+- Cause: that sample has e near zero and 0.0053 of common-mode gain from OTA
+  mismatch, so halving the buffer's share removed only 0.00045.
+- Fix: back to a 1 MOhm unit (R1 = 49 MOhm), because 98 MOhm doubles the
+  area of R1 and R2 and raises the network's noise to about 0.64 uVrms.
+
+Shunt resistance for the DC solver
+----------------------------------
+
+- Symptom: the loop testbench at ff_hot stopped with "argument out of range
+  for divide", and a first fix of rshunt = 1e12 moved the channel error at tt
+  from 0.21 % to 0.55 %.
+- Cause: the 49-unit strings of res_xhigh_po gave a near-singular matrix, and
+  the two AC runs of Tian's method settled on different operating points.
+  A 1e12 Ohm shunt on each of the 48 inner nodes of R1 leaked about 0.4 % of
+  its 8 nA, which shows as a ratio error.
+- Fix: rshunt = 1e15 in the configuration's spice options, which settles
+  every corner and leaks a few ppm.
+
+DC solutions of the extracted channel
+-------------------------------------
+
+- Symptom: with the OTA extracted, 2 of 30 offset samples at tt read a gain
+  of -1745 and +1796, and with source stepping the same sample read 47.95 or
+  49.90 depending on the number of steps (offset testbench, tt).
+- Cause: the DC solver reached more than one solution, a few mV apart at out,
+  and gmin stepping reached a false one with fb2 at -847 V. A transient from
+  the supply ramp gave 49.90 and agreed with the op at zero input.
+- Fix: the offset, gain and cmrr testbenches take their figures from settled
+  windows of a transient from the supply ramp. The op, loop, ac and noise
+  testbenches keep their operating points, which agree with the channel
+  testbench's settled levels at every corner.
+
+Drawn dummies in the margin table
+---------------------------------
+
+- Symptom: once the OTA was extracted, op_margin_ota1 read -50.7 mV at
+  ff_hot_low_supply (op testbench).
+- Cause: the six drawn dummies sit with no voltage across them, so
+  Vds - Vdsat is negative.
+- Fix: scripts/op_margins.tcl leaves out devices with no voltage across them
+  and no current through them, and says how many.
+
+Latch-up rules in the OTA layout
+--------------------------------
+
+- Symptom: 14 errors each of LU.2 and LU.3 in the first drawing.
+- Cause: the centres of the 25 um pair units and the mirror units lay more
+  than 15 um from a tap.
+- Fix: a tap strip between every two units, tied to the row's ring.
+
+Metal rules beside the Miller capacitor
+---------------------------------------
+
+- Symptom: metal3 spacing and area errors, capm.11 on comp's metal3 and met4.5b
+  wide-spacing errors in Magic's DRC.
+- Cause: vias and straps drawn too close to the MIM plates.
+- Fix: larger vias, comp's via 2 um from the capacitor, and metal4 straps as
+  wide as the plate columns.

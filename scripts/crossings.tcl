@@ -22,6 +22,14 @@ proc simulate {name config benches arguments} {
     set status [catch {exec {*}$command 2>@1} text]
     puts $text
     set rows [lsearch -all -inline -regexp [split $text \n] {^row }]
+    set ::netlist($name) "not stated"
+    if {[regexp {Schematic of ([^;]*);} $text -> schematic]} {
+        set drawn {}
+        foreach cell {tamgauge_bias tamgauge_ota tamgauge_gain_network tamgauge_midrail} {
+            if {[string first $cell $schematic] < 0} { lappend drawn $cell }
+        }
+        set ::netlist($name) "[join $drawn {, }] extracted, $schematic schematic"
+    }
     set values {}
     set table [file join $out spec values.csv]
     if {[file exists $table]} {
@@ -47,14 +55,6 @@ proc value_of {values row where} {
         }
     }
     return "not run"
-}
-
-proc netlists_of {values} {
-    set kinds {}
-    foreach entry $values {
-        lappend kinds [lindex $entry 4]
-    }
-    return [join [lsort -unique $kinds] ", "]
 }
 
 # A list-table from a header and rows of cells
@@ -135,7 +135,7 @@ proc cmrange_section {} {
     append text "The channel and gain testbenches run with the bridge excited from 0.9,\n"
     append text "1.0 and 1.1 V, so the input common mode is 0.45, 0.5 and 0.55 V\n"
     append text "(``signoff sim $::channel_config channel gain --at bridge_excitation=0.9,1.0,1.1``,\n"
-    append text "netlist: [netlists_of $values]).\n\n"
+    append text "netlist: $::netlist(cmrange)).\n\n"
     append text [list_table "Channel error_pct and gain error_pct (%)" \
         {Corner {channel, 0.45 V} {channel, 0.5 V} {channel, 0.55 V} {gain, 0.45 V} {gain, 0.5 V} {gain, 0.55 V}} $table]
     append text "\nVerdicts as signoff printed them:\n\n" [verdicts $rows]
@@ -172,7 +172,7 @@ proc crossings_section {} {
     append text "Each block's shortest testbench runs once at the crossings that the\n"
     append text "specification's ranges allow beyond the five corners\n"
     append text "(``signoff sim $::crossing_config startup op loop ac gain channel``,\n"
-    append text "netlist: [netlists_of $values]).\n\n"
+    append text "netlist: $::netlist(corners)).\n\n"
     append text [list_table "Figures at the crossings" [linsert $corners 0 Figure] $table]
     append text "\nVerdicts as signoff printed them:\n\n" [verdicts $rows]
 
@@ -237,7 +237,7 @@ if {[file exists $document]} {
     set old [read $source]
     close $source
     foreach name {cmrange crossings} {
-        if {[regexp ".. $name begin\n(.*?).. $name end\n" $old -> body]} {
+        if {[regexp ".. $name begin\n\n(.*?).. $name end\n" $old -> body]} {
             dict set parts $name $body
         }
     }
@@ -246,7 +246,7 @@ dict set parts $mode "$section\n"
 set sink [open $document w]
 puts -nonewline $sink $head
 foreach name {cmrange crossings} {
-    puts -nonewline $sink ".. $name begin\n[dict get $parts $name].. $name end\n\n"
+    puts -nonewline $sink ".. $name begin\n\n[dict get $parts $name].. $name end\n\n"
 }
 close $sink
 puts "wrote $document"

@@ -1,6 +1,6 @@
 # tamgauge
 
-tamgauge is a micropower readout channel for resistive bridge sensors (strain gauges, piezoresistive pressure cells) on SKY130. It is a two-op-amp instrumentation amplifier with a fixed gain of 50. The bridge is excited from 1.0 V, so its common mode sits near 0.5 V and its full-scale signal is ±10 mV. The output is centred on a mid-rail reference and drives the 10 pF sampling capacitor of an ADC. The channel runs from one 1.62 to 1.98 V supply over -40 to 125 C and draws about 18 uA at typical.
+tamgauge is a micropower readout channel for resistive bridge sensors (strain gauges, piezoresistive pressure cells) on SKY130. It is a two-op-amp instrumentation amplifier with a fixed gain of 50. The bridge is excited from 1.0 V, so its common mode sits near 0.5 V and its full-scale signal is ±10 mV. The output is centred on a mid-rail reference and drives the 10 pF sampling capacitor of an ADC. The channel runs from one 1.62 to 1.98 V supply over -40 to 125 C and draws about 21 uA at typical.
 
 Every block is transistors and kit passives, written by hand in SPICE (the gain network's regular arrays are typed out by a script beside them).
 
@@ -20,46 +20,54 @@ OTA1 follows inn with a gain of 1 + R2/R1 = 1.02, and OTA2 closes its loop throu
 
 ## Results
 
-Figures come from `signoff run signoff/tamgauge.toml` on the schematic (no block is drawn yet), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives high) and ff_hot (1.98 V, 125 C, passives low). The worst corner is given, with the typical figure beside it.
+Figures come from `signoff run signoff/tamgauge.toml` with the OTA drawn and extracted (both OTAs are the extracted cell) and the bias, gain network and mid-rail blocks as schematics, at the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives high), ff_hot (1.98 V, 125 C, passives low) and ff_hot_low_supply (1.62 V, 125 C, passives low). The worst corner is given, with the typical figure beside it.
 
 | Row | Limit | Worst | At | tt | Testbench | Netlist |
 |---|---|---|---|---|---|---|
-| input_noise, 0.1 to 10 Hz | at most 5 uVrms | 1.45 uVrms | ss_hot | 1.37 uVrms | noise | schematic |
-| input_noise_stretch | at most 3 uVrms | 1.45 uVrms | ss_hot | 1.37 uVrms | noise | schematic |
-| supply_current | at most 40 uA (tt only) | 18.3 uA | tt | 18.3 uA | supply | schematic |
-| gain_error | within 3 % | -0.58 % | ff_hot | -0.29 % | gain | schematic |
-| offset_sigma, 30 samples | at most 1.5 mV | 0.68 mV | ss_hot | 0.66 mV | offset | schematic |
-| bandwidth into 10 pF | at least 2 kHz | 5.30 kHz | ss_cold | 6.73 kHz | ac | schematic |
-| phase_margin_ota1 | at least 55 deg | 78.7 deg | ff_hot | 85.1 deg | loop | schematic |
-| phase_margin_ota2 | at least 55 deg | 88.5 deg | ff_hot | 88.5 deg | loop | schematic |
-| phase_margin_buffer | at least 55 deg | 66.2 deg | ff_hot | 69.6 deg | loop | schematic |
-| reference_startup | at most 100 us | 13.5 us | ss_cold | 12.1 us | startup | schematic |
-| cmrr (stretch), 30 samples | at least 80 dB | 69.3 dB (missed) | tt | 69.3 dB | cmrr | schematic |
-| channel_typical | at most 3 % | 0.58 % | tt | 0.58 % | channel | schematic |
-| channel | at most 3 % | 1.35 % | ff_hot | 0.58 % | channel | schematic |
+| input_noise, 0.1 to 10 Hz | at most 5 uVrms | 1.49 uVrms | ss_hot | 1.38 uVrms | noise | OTA extracted |
+| input_noise_stretch | at most 3 uVrms | 1.49 uVrms | ss_hot | 1.38 uVrms | noise | OTA extracted |
+| supply_current | at most 40 uA (tt only) | 21.4 uA | tt | 21.4 uA | supply | OTA extracted |
+| gain_error | within 3 % | -0.20 % | ff_hot_low_supply | -0.12 % | gain | OTA extracted |
+| offset_sigma, 30 samples | at most 1.5 mV | 0.61 mV | ss_cold | 0.60 mV | offset | OTA extracted |
+| bandwidth into 10 pF | at least 2 kHz | 5.84 kHz | ss_cold | 7.37 kHz | ac | OTA extracted |
+| phase_margin_ota1 | at least 55 deg | 72.4 deg | ff_hot_low_supply | 75.6 deg | loop | OTA extracted |
+| phase_margin_ota2 | at least 55 deg | 81.6 deg | ss_hot | 82.0 deg | loop | OTA extracted |
+| phase_margin_buffer | at least 55 deg | 65.0 deg | ff_hot | 68.3 deg | loop | OTA extracted |
+| reference_startup | at most 100 us | 13.5 us | ss_cold | 12.1 us | startup | OTA extracted |
+| cmrr (stretch), 30 samples | at least 80 dB | 80.07 dB | tt, sample 7 | 80.07 dB worst | cmrr | OTA extracted |
+| channel_typical | at most 3 % | 0.21 % | tt | 0.21 % | channel | OTA extracted |
+| channel | at most 3 % | 0.34 % | ff_hot_low_supply | 0.21 % | channel | OTA extracted |
 | model_bandwidth | at most 10 % | not built | | | model (not built) | model |
-| op_margin_ota1, _ota2 (project) | at least 50 mV | 164 mV, 175 mV | ff_hot | 328 mV, 364 mV | op | schematic |
-| op_margin_buffer, _bias (project) | at least 50 mV | 191 mV, 263 mV | ff_hot | 335 mV, 483 mV | op | schematic |
-| op_gain_ota1 (project) | at least 86 dB | 57.6 dB (missed) | ff_hot | 62.4 dB | op | schematic |
-| op_gain_ota2 (project) | at least 86 dB | 83.6 dB (missed) | ff_hot | 89.5 dB | op | schematic |
+| op_margin_ota1, _ota2 (project) | at least 50 mV | 210 mV, 210 mV | ss_cold | 402 mV, 451 mV | op | OTA extracted |
+| op_margin_buffer, _bias (project) | at least 50 mV | 189 mV, 262 mV | ff_hot_low_supply | 336 mV, 484 mV | op | OTA extracted |
+| dc_gain_ota1 (project) | at least 86 dB | 77.4 dB (missed) | ff_hot_low_supply | 80.3 dB | loop | OTA extracted |
+| dc_gain_ota2 (project) | at least 86 dB | 93.1 dB | ff_hot_low_supply | 95.5 dB | loop | OTA extracted |
+| ota_phase_margin, OTA alone | at least 55 deg | 71.2 deg | ff_hot_low_supply | 75.9 deg | ota_loop | extracted |
 
-Rows that are missed or not built yet are listed with their reasons in signoff/pending, which CI prints.
+The drawn OTA (`signoff run signoff/tamgauge_ota.toml`) has no DRC error in the kit's KLayout deck or in Magic, matches its schematic in LVS, and covers 38,231 um2. Rows that are missed or not built yet are listed with their reasons in signoff/pending, which CI prints.
+
+The input common-mode range is 0.45 to 0.55 V (bridge excitation 0.9 to 1.1 V). Over it the channel error stays within 0.42 % and the gain error within 0.24 % at all five corners (`make cmrange`, recorded in doc/crossings.rst).
 
 ## Use
 
 ```
-make sim     # the channel testbench at tt, with its figures
-make test    # the testbench tests, then signoff run on every configuration in signoff/
+make sim        # the channel testbench at tt, with its figures
+make layout     # the OTA's GDS under build/layout/
+make test       # the testbench tests, the layout, then signoff run on every configuration in signoff/
+make cmrange    # channel and gain over the input common-mode range, outside CI
+make crossings  # the crossings of the ranges, outside CI (both write doc/crossings.rst)
 ```
 
-The project needs ngspice 45, tclsh, the SKY130 PDK under $PDK_ROOT (sky130A) and `signoff`, the sign-off command installed on the machine. `make test` runs `signoff run` on each configuration in signoff/. Only a verdict of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, tclsh with tcllib, Magic, netgen, KLayout, the SKY130 PDK under $PDK_ROOT (sky130A) and `signoff`, the sign-off command installed on the machine. `make layout-image` also needs a Python with the klayout module ($PYTHON_EXE). `make test` runs `signoff run` on each configuration in signoff/. Only a verdict of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block: tamgauge_bias, tamgauge_ota, tamgauge_gain_network (typed out by scripts/gain_network.tcl), tamgauge_midrail, and tamgauge_channel, which wires them |
+| layout/ | the OTA's Magic Tcl script, and the script that draws doc/tamgauge_ota_layout.png from its GDS |
+| crossings/ | the configuration of the crossings that scripts/crossings.tcl runs outside CI |
 | benches/ | ngspice testbenches, one a row group; the op testbench prints its margin table and scripts/op_margins.tcl reads it |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| signoff/ | the channel's and the drawn OTA's configurations, the copies of the locked limits and the pending list |
 | tests/ | known-answer tests of the testbenches on ideal stand-in cells, and the planted faults |
-| doc/ | the OTA design note, budgets, design review, failures met |
+| doc/ | the OTA design note with its layout, budgets, design review, crossings (written by scripts/crossings.tcl), failures met |
