@@ -38,7 +38,7 @@ set current {}
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
     switch -- [lindex $words 0] {
-        device { set row [lrange $words 1 end]; lappend devices {*}$row }
+        device { lappend devices {*}[lrange $words 1 end] }
         vds { lappend vds {*}[lrange $words 1 end] }
         vdsat { lappend vdsat {*}[lrange $words 1 end] }
         id { lappend current {*}[lrange $words 1 end] }

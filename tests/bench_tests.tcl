@@ -17,7 +17,7 @@ proc case {name bench parameters expectations} {
 # A testbench's post script reads its log, as signoff runs it.
 set posts [dict create op [file join $root scripts op_margins.tcl]]
 
-# log_case NAME LOG EXPECTATIONS runs a post script on a log of tests/cases.
+# log_case NAME BENCH LOG EXPECTATIONS runs BENCH's post script on a log of tests/cases.
 set log_cases {}
 proc log_case {name bench log expectations} {
     lappend ::log_cases [list $name $bench $log $expectations]
