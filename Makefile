@@ -3,7 +3,8 @@ TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := spice/tamgauge_gain_network.spice
 
-.PHONY: all netlists check-generated layout layout-image sim bench-tests signoff test clean cmrange crossings
+.PHONY: all netlists model check-generated layout layout-image sim bench-tests model-tests signoff test clean cmrange crossings plots \
+	noise-record noise-record-fault noise-record-tests
 
 all: netlists
 
@@ -38,6 +39,17 @@ layout-image: doc/tamgauge_ota_layout.png
 doc/tamgauge_ota_layout.png: build/layout/tamgauge_ota.gds layout/layout_image.py
 	$(PYTHON_EXE) layout/layout_image.py $< $@
 
+# CHANNEL MODEL
+# The model testbench compiles its own copy in its run folder, so this one
+# serves runs outside signoff.
+OPENVAF ?= openvaf
+
+model: build/models/tamgauge_channel.osdi
+
+build/models/tamgauge_channel.osdi: models/tamgauge_channel.va
+	mkdir -p build/models
+	$(OPENVAF) $< -o $@
+
 # CHANNEL AT TYPICAL
 sim: netlists
 	$(SIGNOFF) sim signoff/tamgauge.toml channel --corner tt
@@ -46,13 +58,16 @@ sim: netlists
 bench-tests:
 	$(TCLSH) tests/bench_tests.tcl
 
+model-tests:
+	$(TCLSH) tests/model_tests.tcl
+
 signoff: netlists layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: check-generated bench-tests layout signoff
+test: check-generated bench-tests model-tests noise-record-tests layout signoff
 
 clean:
 	rm -rf build
@@ -63,3 +78,31 @@ cmrange: netlists
 
 crossings: netlists
 	$(TCLSH) scripts/crossings.tcl crossings
+
+# The plots' testbenches run the OTA extracted, so the layout comes first.
+plots: netlists layout
+	command -v gnuplot >/dev/null || (apt-get update && apt-get install -y --no-install-recommends gnuplot-nox)
+	$(TCLSH) plots/plots.tcl
+
+noise-record: netlists layout
+	command -v gnuplot >/dev/null || (apt-get update && apt-get install -y --no-install-recommends gnuplot-nox)
+	$(TCLSH) scripts/noise_record.tcl
+
+# The planted fault runs in a copy of the working tree, and only a failed
+# record that names the rms mismatch counts as caught.
+NOISE_FAULT := build/noise_record_fault
+
+noise-record-fault:
+	rm -rf $(NOISE_FAULT)
+	mkdir -p $(NOISE_FAULT)/copy
+	rsync -a --exclude /build/ --exclude /.git/ ./ $(NOISE_FAULT)/copy/
+	cd $(NOISE_FAULT)/copy && patch -p1 < ../../../tests/faults/noise_record_no_source.patch
+	@if $(MAKE) -C $(NOISE_FAULT)/copy noise-record > $(NOISE_FAULT)/run.log 2>&1; then \
+		echo "noise-record-fault: the record passed without its source"; exit 1; \
+	fi
+	@grep "rms mismatch" $(NOISE_FAULT)/run.log || \
+		(echo "noise-record-fault: the record failed for another reason (see $(NOISE_FAULT)/run.log)"; exit 1)
+	@echo "noise-record-fault: the record without its source failed on its rms"
+
+noise-record-tests:
+	$(TCLSH) tests/noise_record_tests.tcl

@@ -226,3 +226,24 @@ Metal rules beside the Miller capacitor
 - Cause: vias and straps drawn too close to the MIM plates.
 - Fix: larger vias, comp's via 2 um from the capacitor, and metal4 straps as
   wide as the plate columns.
+
+Second pole of the model's OTA
+------------------------------
+
+- Symptom: with the Miller capacitor four times too large (planted fault
+  miller_array), the model testbench stopped at every corner because the
+  OTA fit found 1.6 to 4.9 degrees of phase lead, not lag, beyond the first
+  pole at OTA2's loop crossover and again where the gain falls to one.
+- Cause: the nulling resistor's zero moves down with Cc and sits below the
+  second pole, so a two-pole gain cannot match the phase at one frequency
+  near the crossover. The first fit took the second pole from the excess
+  phase at the loop's crossover, and a second fit from the excess phase at
+  unity gain. Both gave 0.04 to 0.44 % of bandwidth error on the design but
+  no model on the faulted OTA.
+- Fix: the second pole is the frequency where the phase beyond the first
+  pole reaches 45 degrees, which every two-stage OTA has, and the
+  gain-bandwidth still matches the magnitude at the loop's crossover. The
+  bandwidth error is 0.37 to 0.91 % on the design and 0.24 to 0.33 % on the
+  faulted OTA (model testbench, five corners, OTA extracted). For OTA1 the
+  figure lands at 5.2 to 6.9 MHz, because the zero cancels the true second pole,
+  so it is an effective value.

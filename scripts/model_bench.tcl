@@ -1,0 +1,196 @@
+#!/usr/bin/env tclsh
+# Usage (from signoff, in the project's root): tclsh scripts/model_bench.tcl
+
+set root [pwd]
+source [file join $root scripts model_fit.tcl]
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        puts stderr "model: $name is not set"
+        exit 1
+    }
+}
+set header $::env(SIGNOFF_HEADER)
+set netlist $::env(SIGNOFF_NETLIST)
+set run $::env(SIGNOFF_DIR)
+set openvaf [expr {[info exists ::env(OPENVAF)] ? $::env(OPENVAF) : "openvaf"}]
+set ngspice [expr {[info exists ::env(NGSPICE)] ? $::env(NGSPICE) : "ngspice"}]
+
+# DECKS
+# A deck is the title line of its file, the corner's header and cells, then
+# the rest of the file with its project paths made absolute.
+proc write_deck {name path {lines {}}} {
+    set source [open [file join $::root $path]]
+    set body [split [read $source] \n]
+    close $source
+    set text "[lindex $body 0]\n.include $::header\n.include $::netlist\n"
+    foreach line $lines {
+        append text "$line\n"
+    }
+    append text [regsub -all -line {^\.include (benches|spice)/} [join [lrange $body 1 end] \n] ".include $::root/\\1/"]
+    set deck [file join $::run $name.sp]
+    set sink [open $deck w]
+    puts -nonewline $sink $text
+    close $sink
+    return $deck
+}
+
+# Each run takes the kit's compatibility mode from the init folder that
+# signoff names in SPICE_USERINIT_DIR.
+proc simulate {name path {lines {}}} {
+    return [model_fit::ngspice [write_deck $name $path $lines] $::ngspice $::root]
+}
+
+proc table {name {columns 2}} {
+    return [model_fit::read_table [file join $::run $name] $columns]
+}
+
+# Signed and absolute error of the model's figure against the transistors'
+proc compare {name value reference} {
+    set signed [model_fit::error_pct $value $reference]
+    report ${name}_error_signed_pct $signed
+    report ${name}_error_pct [expr {abs($signed)}]
+}
+
+proc report {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+if {[catch {
+    # MODEL
+    exec $openvaf [file join $root models tamgauge_channel.va] -o [file join $run tamgauge_channel.osdi] 2>@1
+
+    # BLOCK SIMULATIONS
+    simulate ota_input benches/model/ota_input.sp
+    set c_input [model_fit::input_capacitance [table input_admittance.dat 3]]
+
+    simulate network benches/model/network.sp [list ".param c_input=$c_input"]
+    set matrix {}
+    foreach port {vfirst vfeedback1 vmid vfeedback2 vout} {
+        set row [lindex [table network_$port.dat 15] 0]
+        set column {}
+        foreach k {0 1 2 3 4} {
+            lappend column [lrange $row [expr {3*$k + 1}] [expr {3*$k + 2}]]
+        }
+        lappend matrix $column
+    }
+    # Each file is one driven port, so the rows above are columns of Y.
+    set admittance {}
+    foreach i {0 1 2 3 4} {
+        set row {}
+        foreach j {0 1 2 3 4} {
+            lappend row [lindex $matrix $j $i]
+        }
+        lappend admittance $row
+    }
+    set network [model_fit::network [lindex [table network_vout.dat 15] 0 0] $admittance]
+
+    foreach ota {ota1 ota2} {
+        file mkdir [file join $run $ota]
+        simulate $ota/open benches/model/ota_open.sp [list ".include $root/benches/model/${ota}_load.spice"]
+        set fit($ota) [model_fit::ota [table $ota/open_gain.dat 6]]
+        set noise($ota) [model_fit::noise [table $ota/input_noise.dat 2]]
+    }
+
+    set mid [simulate midrail benches/model/midrail.sp]
+    set mid_ratio [model_fit::figure $mid mid_ratio midrail]
+    set r_mid [model_fit::figure $mid r_mid midrail]
+    set white_mid [model_fit::figure $mid white_mid midrail]
+
+    # MODEL CARD
+    set parameters {}
+    foreach ota {ota1 ota2} {
+        lappend parameters a0_$ota [dict get $fit($ota) a0] gbw_$ota [dict get $fit($ota) gbw] \
+            pole2_$ota [dict get $fit($ota) pole2] white_$ota [dict get $noise($ota) white] \
+            corner_$ota [dict get $noise($ota) corner] exponent_$ota [dict get $noise($ota) exponent]
+    }
+    foreach name {r1 r2 r3 r4 c1 c2 c3 c4 cf c_fb1 c_fb2} {
+        lappend parameters $name [dict get $network $name]
+    }
+    lappend parameters mid_ratio $mid_ratio r_mid $r_mid white_mid $white_mid
+    foreach network_noise {1 0} {
+        set sink [open [file join $run channel_model_$network_noise.spice] w]
+        puts $sink ".subckt tamgauge_channel vdd vss inp inn out vmid"
+        puts $sink "nmodel vdd vss inp inn out vmid tamgauge_channel_card"
+        puts $sink ".ends tamgauge_channel"
+        puts -nonewline $sink ".model tamgauge_channel_card tamgauge_channel_model"
+        foreach {name value} $parameters {
+            puts -nonewline $sink [format "\n+ %s=%.8g" $name $value]
+        }
+        puts $sink "\n+ network_noise=$network_noise"
+        close $sink
+    }
+
+    # TRANSISTORS AND MODEL ON THE SAME TESTBENCHES
+    # The noise testbench adds the network's thermal noise by hand from its
+    # own probes, so the model's resistors are silent there and the two are
+    # compared on their .noise part alone.
+    set osdi [list .control "pre_osdi [file join $run tamgauge_channel.osdi]" .endc]
+    foreach bench {ac noise gain} {
+        set transistors($bench) [simulate transistors_$bench benches/$bench.sp]
+        set network_noise [expr {$bench eq "noise" ? 0 : 1}]
+        set deck [file join $root benches $bench.sp]
+        set source [open $deck]
+        set text [read $source]
+        close $source
+        set text [string map [list ".include spice/tamgauge_channel.spice" ".include $run/channel_model_$network_noise.spice" \
+            ".include benches/nodeset.spice" "* no nodesets for the model"] $text]
+        set sink [open [file join $run model_$bench.template] w]
+        puts -nonewline $sink $text
+        close $sink
+        set model($bench) [simulate model_$bench [file join $run model_$bench.template] $osdi]
+    }
+} message]} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+# FIGURES
+if {[catch {
+    set bw [model_fit::figure $model(ac) bw_khz "model ac"]
+    set bw_transistors [model_fit::figure $transistors(ac) bw_khz "transistor ac"]
+    report bw_khz $bw
+    report bw_transistors_khz $bw_transistors
+    compare bw $bw $bw_transistors
+
+    # OTA2's gain-bandwidth over its noise gain, which the network moves off
+    set r3 [dict get $network r3]
+    set estimate [expr {[dict get $fit(ota2) gbw]*$r3/($r3 + [dict get $network r4])/1e3}]
+    report bw_estimate_khz $estimate
+    report bw_estimate_error_signed_pct [model_fit::error_pct $estimate $bw_transistors]
+
+    set vn [model_fit::figure $model(noise) vn_transistors_uvrms "model noise"]
+    set vn_transistors [model_fit::figure $transistors(noise) vn_transistors_uvrms "transistor noise"]
+    report noise_uvrms $vn
+    report noise_transistors_uvrms $vn_transistors
+    report noise_total_uvrms [model_fit::figure $model(noise) vn_uvrms "model noise"]
+    compare noise $vn $vn_transistors
+
+    set gain [model_fit::figure $model(gain) gain "model gain"]
+    set gain_transistors [model_fit::figure $transistors(gain) gain "transistor gain"]
+    report gain $gain
+    report gain_transistors $gain_transistors
+    compare gain $gain $gain_transistors
+
+    # PARAMETERS
+    foreach ota {ota1 ota2} {
+        report a0_${ota}_db [expr {20*log10([dict get $fit($ota) a0])}]
+        report gbw_${ota}_khz [expr {[dict get $fit($ota) gbw]/1e3}]
+        report pole2_${ota}_khz [expr {[dict get $fit($ota) pole2]/1e3}]
+        report white_${ota}_nv [expr {sqrt([dict get $noise($ota) white])*1e9}]
+        report corner_${ota}_hz [dict get $noise($ota) corner]
+        report exponent_${ota} [dict get $noise($ota) exponent]
+    }
+    foreach name {r1 r2 r3 r4} {
+        report ${name}_mohm [expr {[dict get $network $name]/1e6}]
+    }
+    foreach name {c1 c2 c3 c4 cf c_fb1 c_fb2} {
+        report ${name}_pf [expr {[dict get $network $name]*1e12}]
+    }
+    report c_input_pf [expr {$c_input*1e12}]
+    report mid_ratio $mid_ratio
+    report r_mid_kohm [expr {$r_mid/1e3}]
+} message]} {
+    puts stderr "model: $message"
+    exit 1
+}
