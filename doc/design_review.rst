@@ -98,8 +98,12 @@ stated. The crossings are recorded in doc/crossings.rst.
      - risk of a false datasheet figure
      - Seeded trrandom or PWL sources shaped from the model's .noise, labelled
        as an estimate.
-     - a make target that compares the record's rms with .noise within 10 %.
-       The model is a later stage and is not built.
+     - ``make noise-record`` drives the model with a seeded PWL record of 991
+       tones shaped from its input-referred .noise (seed 11, 100 s) and reads
+       1.3856 uVrms against 1.3856 uVrms from .noise at tt (model). With the
+       source removed by the planted patch noise_record_no_source it fails on
+       the rms (``make noise-record-fault``). doc/noise_record.rst labels the
+       record as an estimate.
    * - DR9
      - Raising R3 and R4 puts their body capacitance into OTA2's loop. A
        49 MOhm R4 of w = 0.69 um units lags about 18 degrees at OTA2's 6 kHz
@@ -126,9 +130,12 @@ stated. The crossings are recorded in doc/crossings.rst.
      - blocks model_bandwidth
      - The model carries each OTA's second pole and the network's R and C
        values, taken from block simulations at the same corner.
-     - model testbench bw_error_pct at every corner. The model is not built
-       yet, and the row is pending. The channel now reads 7.37 kHz at tt
-       (ac testbench), which the model must match.
+     - model testbench bw_error_pct at every corner, 0.91 % at worst (ff_hot).
+       OTA2's GBW over its noise gain, the estimate that the finding
+       describes, misses the transistors by 15 % at tt (model testbench,
+       bw_estimate_error_signed_pct). The planted fault miller_array fails
+       the bandwidth row and the model's own bandwidth row, so the model is
+       seen to follow its blocks.
    * - DR12
      - The 86 dB target for each OTA's DC gain with its real load cannot be
        reached by raising R3 alone.

@@ -1,0 +1,236 @@
+#!/usr/bin/env tclsh
+# Writes the generated tables of doc/datasheet.rst and README.md from the last
+# signoff run of each configuration. Usage: tclsh scripts/datasheet.tcl
+
+package require csv
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+source scripts/model_fit.tcl
+set corners {tt ss_cold ss_hot ff_hot ff_hot_low_supply}
+
+proc fail {message} {
+    puts stderr "datasheet: $message"
+    exit 1
+}
+
+# ROWS AND LIMITS
+# The [[spec]] blocks of a configuration and of the files it includes
+proc read_specs {path} {
+    if {![file exists $path]} {
+        fail "missing $path"
+    }
+    set source [open $path]
+    set lines [split [read $source] \n]
+    close $source
+    set specs {}
+    set current {}
+    set inside 0
+    foreach line $lines {
+        if {[regexp {^include\s*=\s*"([^"]+)"} $line -> included]} {
+            lappend specs {*}[read_specs $included]
+        }
+        if {[regexp {^\s*\[} $line]} {
+            if {$inside} { lappend specs $current }
+            set inside [regexp {^\s*\[\[spec\]\]} $line]
+            set current {}
+            continue
+        }
+        if {$inside && [regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> key value]} {
+            dict set current $key [string trim $value {"}]
+        }
+    }
+    if {$inside} { lappend specs $current }
+    return $specs
+}
+
+proc read_values {path} {
+    if {![file exists $path]} {
+        fail "missing $path: run make signoff first"
+    }
+    set source [open $path]
+    gets $source
+    set values {}
+    while {[gets $source line] >= 0} {
+        lassign [csv::split $line] row where value unit netlist
+        if {![model_fit::finite $value]} {
+            fail "$path: $row at $where reads $value"
+        }
+        lappend values [list $row $where $value $unit]
+    }
+    close $source
+    return $values
+}
+
+proc figure_text {value} {
+    return [format %.4g $value]
+}
+
+proc limit_text {spec} {
+    set unit [expr {[dict exists $spec unit] ? " [dict get $spec unit]" : ""}]
+    if {[dict exists $spec min] && [dict exists $spec max]} {
+        set text "[dict get $spec min] to [dict get $spec max]$unit"
+    } elseif {[dict exists $spec min]} {
+        set text "at least [dict get $spec min]$unit"
+    } else {
+        set text "at most [dict get $spec max]$unit"
+    }
+    if {[dict exists $spec samples]} {
+        set statistic [expr {[dict exists $spec statistic] ? [dict get $spec statistic] : "every sample"}]
+        append text ", $statistic of [dict get $spec samples]"
+    }
+    if {[dict exists $spec stretch]} {
+        append text " (stretch)"
+    }
+    return $text
+}
+
+# The worst entry of a row: the far side of its one limit, or the largest
+# magnitude for a row bounded on both sides
+proc worst {spec entries} {
+    set best {}
+    foreach entry $entries {
+        lassign $entry - where value
+        if {[dict exists $spec min] && [dict exists $spec max]} {
+            set score [expr {abs($value)}]
+        } elseif {[dict exists $spec min]} {
+            set score [expr {-$value}]
+        } else {
+            set score $value
+        }
+        if {$best eq "" || $score > [lindex $best 0]} {
+            set best [list $score $value $where]
+        }
+    }
+    return [lrange $best 1 2]
+}
+
+proc source_text {spec config} {
+    set figure [dict get $spec figure]
+    if {$figure eq "model.bw_khz"} {
+        return "model fitted to the blocks, OTA extracted"
+    }
+    if {[string match model.* $figure]} {
+        return "model against transistors, OTA extracted, other blocks schematic"
+    }
+    if {$config eq "signoff/tamgauge_ota.toml"} {
+        return "OTA extracted, kit resistors"
+    }
+    return "transistors, OTA extracted, other blocks schematic"
+}
+
+# One list a row: name, limit, typical, worst, where, source, testbench, configuration
+proc row_cells {specs values config} {
+    set rows {}
+    foreach spec $specs {
+        set name [dict get $spec name]
+        set entries [lsearch -all -inline -index 0 -exact $values $name]
+        if {![llength $entries]} {
+            fail "$config: row $name has no values"
+        }
+        set typical {}
+        foreach entry $entries {
+            if {[regexp {^tt\M} [lindex $entry 1]]} { lappend typical $entry }
+        }
+        lassign [worst $spec $entries] value where
+        set unit [expr {[dict exists $spec unit] ? " [dict get $spec unit]" : ""}]
+        set typical_text [expr {[llength $typical] ? "[figure_text [lindex [worst $spec $typical] 0]]$unit" : "not run"}]
+        set bench [lindex [split [dict get $spec figure] .] 0]
+        lappend rows [list $name [limit_text $spec] $typical_text "[figure_text $value]$unit" $where [source_text $spec $config] $bench $config]
+    }
+    return $rows
+}
+
+proc rst_table {header rows} {
+    set table ""
+    foreach row [linsert $rows 0 $header] {
+        append table "   * - [lindex $row 0]\n"
+        foreach cell [lrange $row 1 end] {
+            append table "     - $cell\n"
+        }
+    }
+    return $table
+}
+
+proc markdown_table {header rows} {
+    set table "| [join $header { | }] |\n|[string repeat {---|} [llength $header]]\n"
+    foreach row $rows {
+        append table "| [join $row { | }] |\n"
+    }
+    return $table
+}
+
+# MODEL FIGURES
+proc model_figures {corner} {
+    set path [file join build signoff tamgauge spec model $corner command.log]
+    if {[catch {model_fit::read_figures $path} figures]} {
+        fail $figures
+    }
+    return $figures
+}
+
+proc model_table {names labels} {
+    set table "   * - Figure\n"
+    foreach corner $::corners {
+        append table "     - $corner\n"
+    }
+    foreach name $names label $labels {
+        append table "   * - $label\n"
+        foreach corner $::corners {
+            if {[catch {model_fit::figure $::model($corner) $name "model at $corner"} value]} {
+                fail $value
+            }
+            append table "     - [figure_text $value]\n"
+        }
+    }
+    return $table
+}
+
+# SECTIONS
+proc replace_section {path name text} {
+    set source [open $path]
+    set document [read $source]
+    close $source
+    set begin [string first "$name begin" $document]
+    set end [string first "$name end" $document]
+    if {$begin < 0 || $end < $begin} {
+        fail "$path has no section $name"
+    }
+    set begin [expr {[string first \n $document $begin] + 1}]
+    set end [expr {[string last \n $document $end] + 1}]
+    set document "[string range $document 0 [expr {$begin - 1}]]$text[string range $document $end end]"
+    set sink [open $path w]
+    puts -nonewline $sink $document
+    close $sink
+}
+
+set channel_specs [read_specs signoff/tamgauge.toml]
+set channel_values [read_values build/signoff/tamgauge/spec/values.csv]
+set ota_specs [read_specs signoff/tamgauge_ota.toml]
+set ota_values [read_values build/signoff/tamgauge_ota/spec/values.csv]
+foreach corner $corners {
+    set model($corner) [model_figures $corner]
+}
+
+set header {Row Limit "Typical (tt)" Worst At From Testbench Configuration}
+set cells [concat [row_cells $channel_specs $channel_values signoff/tamgauge.toml] \
+    [row_cells $ota_specs $ota_values signoff/tamgauge_ota.toml]]
+set rows "\n.. list-table::\n   :header-rows: 1\n\n[rst_table $header $cells]\n"
+
+set agreement "\n.. list-table::\n   :header-rows: 1\n\n"
+append agreement [model_table \
+    {bw_khz bw_transistors_khz bw_error_signed_pct bw_estimate_khz bw_estimate_error_signed_pct noise_uvrms noise_transistors_uvrms noise_error_signed_pct gain gain_transistors gain_error_signed_pct} \
+    {"bandwidth, model (kHz)" "bandwidth, transistors (kHz)" "bandwidth error (%)" "GBW of OTA2 over its noise gain (kHz)" "its error (%)" "noise, model (uVrms)" "noise, transistors (uVrms)" "noise error (%)" "gain, model" "gain, transistors" "gain error (%)"}]
+append agreement \n
+
+set parameters "\n.. list-table::\n   :header-rows: 1\n\n"
+append parameters [model_table \
+    {a0_ota1_db gbw_ota1_khz pole2_ota1_khz a0_ota2_db gbw_ota2_khz pole2_ota2_khz white_ota1_nv corner_ota1_hz exponent_ota1 white_ota2_nv corner_ota2_hz exponent_ota2 r1_mohm r2_mohm r3_mohm r4_mohm c1_pf c2_pf c3_pf c4_pf cf_pf c_fb1_pf c_fb2_pf c_input_pf mid_ratio r_mid_kohm} \
+    {"OTA1 A0 (dB)" "OTA1 GBW (kHz)" "OTA1 second pole (kHz)" "OTA2 A0 (dB)" "OTA2 GBW (kHz)" "OTA2 second pole (kHz)" "OTA1 white noise (nV/rtHz)" "OTA1 1/f corner (Hz)" "OTA1 1/f exponent" "OTA2 white noise (nV/rtHz)" "OTA2 1/f corner (Hz)" "OTA2 1/f exponent" "R1 (MOhm)" "R2 (MOhm)" "R3 (MOhm)" "R4 (MOhm)" "R1 body (pF)" "R2 body (pF)" "R3 body (pF)" "R4 body (pF)" "Cf (pF)" "fb1 to vss (pF)" "fb2 to vss (pF)" "OTA input (pF)" "vmid / vdd" "buffer output (kOhm)"}]
+append parameters \n
+
+replace_section doc/datasheet.rst ".. rows" $rows
+replace_section doc/datasheet.rst ".. model agreement" $agreement
+replace_section doc/datasheet.rst ".. model parameters" $parameters
+replace_section README.md "<!-- results" "\n[markdown_table $header $cells]\n"
+puts "wrote the tables of doc/datasheet.rst and README.md"

@@ -20,29 +20,40 @@ OTA1 follows inn with a gain of 1 + R2/R1 = 1.02, and OTA2 closes its loop throu
 
 ## Results
 
-Figures come from `signoff run signoff/tamgauge.toml` with the OTA drawn and extracted (both OTAs are the extracted cell) and the bias, gain network and mid-rail blocks as schematics, at the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives high), ff_hot (1.98 V, 125 C, passives low) and ff_hot_low_supply (1.62 V, 125 C, passives low). The worst corner is given, with the typical figure beside it.
+Figures come from the last `signoff run` of each configuration named in the table, with the OTA drawn and extracted (both OTAs are the extracted cell) and the bias, gain network and mid-rail blocks as schematics, at the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives high), ff_hot (1.98 V, 125 C, passives low) and ff_hot_low_supply (1.62 V, 125 C, passives low). The model rows compare the Verilog-A model (models/tamgauge_channel.va), fitted to block simulations at each corner, with the transistors there. scripts/datasheet.tcl writes this table and the datasheet's from those runs.
 
-| Row | Limit | Worst | At | tt | Testbench | Netlist |
-|---|---|---|---|---|---|---|
-| input_noise, 0.1 to 10 Hz | at most 5 uVrms | 1.49 uVrms | ss_hot | 1.38 uVrms | noise | OTA extracted |
-| input_noise_stretch | at most 3 uVrms | 1.49 uVrms | ss_hot | 1.38 uVrms | noise | OTA extracted |
-| supply_current | at most 40 uA (tt only) | 21.4 uA | tt | 21.4 uA | supply | OTA extracted |
-| gain_error | within 3 % | -0.20 % | ff_hot_low_supply | -0.12 % | gain | OTA extracted |
-| offset_sigma, 30 samples | at most 1.5 mV | 0.61 mV | ss_cold | 0.60 mV | offset | OTA extracted |
-| bandwidth into 10 pF | at least 2 kHz | 5.84 kHz | ss_cold | 7.37 kHz | ac | OTA extracted |
-| phase_margin_ota1 | at least 55 deg | 72.4 deg | ff_hot_low_supply | 75.6 deg | loop | OTA extracted |
-| phase_margin_ota2 | at least 55 deg | 81.6 deg | ss_hot | 82.0 deg | loop | OTA extracted |
-| phase_margin_buffer | at least 55 deg | 65.0 deg | ff_hot | 68.3 deg | loop | OTA extracted |
-| reference_startup | at most 100 us | 13.5 us | ss_cold | 12.1 us | startup | OTA extracted |
-| cmrr (stretch), 30 samples | at least 80 dB | 80.07 dB | tt, sample 7 | 80.07 dB worst | cmrr | OTA extracted |
-| channel_typical | at most 3 % | 0.21 % | tt | 0.21 % | channel | OTA extracted |
-| channel | at most 3 % | 0.34 % | ff_hot_low_supply | 0.21 % | channel | OTA extracted |
-| model_bandwidth | at most 10 % | not built | | | model (not built) | model |
-| op_margin_ota1, _ota2 (project) | at least 50 mV | 210 mV, 210 mV | ss_cold | 402 mV, 451 mV | op | OTA extracted |
-| op_margin_buffer, _bias (project) | at least 50 mV | 189 mV, 262 mV | ff_hot_low_supply | 336 mV, 484 mV | op | OTA extracted |
-| dc_gain_ota1 (project) | at least 86 dB | 77.4 dB (missed) | ff_hot_low_supply | 80.3 dB | loop | OTA extracted |
-| dc_gain_ota2 (project) | at least 86 dB | 93.1 dB | ff_hot_low_supply | 95.5 dB | loop | OTA extracted |
-| ota_phase_margin, OTA alone | at least 55 deg | 71.2 deg | ff_hot_low_supply | 75.9 deg | ota_loop | extracted |
+<!-- results begin -->
+
+| Row | Limit | Typical (tt) | Worst | At | From | Testbench | Configuration |
+|---|---|---|---|---|---|---|---|
+| input_noise | at most 5 uVrms | 1.382 uVrms | 1.493 uVrms | ss_hot | transistors, OTA extracted, other blocks schematic | noise | signoff/tamgauge.toml |
+| input_noise_stretch | at most 3 uVrms (stretch) | 1.382 uVrms | 1.493 uVrms | ss_hot | transistors, OTA extracted, other blocks schematic | noise | signoff/tamgauge.toml |
+| supply_current | at most 40 uA | 21.38 uA | 21.38 uA | tt | transistors, OTA extracted, other blocks schematic | supply | signoff/tamgauge.toml |
+| gain_error | -3 to 3 % | -0.118 % | -0.2022 % | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | gain | signoff/tamgauge.toml |
+| offset_sigma | at most 1.5 mV, sigma of 30 | 0.6031 mV | 0.6141 mV | ss_cold, sigma of 30 samples | transistors, OTA extracted, other blocks schematic | offset | signoff/tamgauge.toml |
+| bandwidth | at least 2 kHz | 7.372 kHz | 5.844 kHz | ss_cold | transistors, OTA extracted, other blocks schematic | ac | signoff/tamgauge.toml |
+| phase_margin_ota1 | at least 55 deg | 75.55 deg | 72.37 deg | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | loop | signoff/tamgauge.toml |
+| phase_margin_ota2 | at least 55 deg | 82.02 deg | 81.61 deg | ss_hot | transistors, OTA extracted, other blocks schematic | loop | signoff/tamgauge.toml |
+| phase_margin_buffer | at least 55 deg | 68.26 deg | 65.02 deg | ff_hot | transistors, OTA extracted, other blocks schematic | loop | signoff/tamgauge.toml |
+| reference_startup | at most 100 us | 12.1 us | 13.52 us | ss_cold | transistors, OTA extracted, other blocks schematic | startup | signoff/tamgauge.toml |
+| cmrr | at least 80 dB, every sample of 30 (stretch) | 80.07 dB | 80.07 dB | tt sample 7 | transistors, OTA extracted, other blocks schematic | cmrr | signoff/tamgauge.toml |
+| channel_typical | at most 3 % | 0.2137 % | 0.2137 % | tt | transistors, OTA extracted, other blocks schematic | channel | signoff/tamgauge.toml |
+| channel | at most 3 % | 0.2137 % | 0.3428 % | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | channel | signoff/tamgauge.toml |
+| model_bandwidth | at most 10 % | 0.5808 % | 0.913 % | ff_hot | model against transistors, OTA extracted, other blocks schematic | model | signoff/tamgauge.toml |
+| op_margin_ota1 | at least 50 mV | 401.9 mV | 209.5 mV | ss_cold | transistors, OTA extracted, other blocks schematic | op | signoff/tamgauge.toml |
+| op_margin_ota2 | at least 50 mV | 451 mV | 209.5 mV | ss_cold | transistors, OTA extracted, other blocks schematic | op | signoff/tamgauge.toml |
+| op_margin_buffer | at least 50 mV | 336 mV | 188.8 mV | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | op | signoff/tamgauge.toml |
+| op_margin_bias | at least 50 mV | 483.5 mV | 261.5 mV | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | op | signoff/tamgauge.toml |
+| dc_gain_ota1 | at least 86 dB | 80.32 dB | 77.35 dB | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | loop | signoff/tamgauge.toml |
+| dc_gain_ota2 | at least 86 dB | 95.53 dB | 93.06 dB | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | loop | signoff/tamgauge.toml |
+| model_own_bandwidth | at least 2 kHz | 7.33 kHz | 5.822 kHz | ss_cold | model fitted to the blocks, OTA extracted | model | signoff/tamgauge.toml |
+| model_noise | at most 10 % | 0.2949 % | 0.3847 % | ff_hot_low_supply | model against transistors, OTA extracted, other blocks schematic | model | signoff/tamgauge.toml |
+| model_gain | at most 0.5 % | 0.02563 % | 0.08076 % | ff_hot_low_supply | model against transistors, OTA extracted, other blocks schematic | model | signoff/tamgauge.toml |
+| ota_phase_margin | at least 55 deg | 75.9 deg | 71.2 deg | ff_hot_low_supply | OTA extracted, kit resistors | ota_loop | signoff/tamgauge_ota.toml |
+
+<!-- results end -->
+
+dc_gain_ota1 is missed at every corner after three recorded attempts (doc/failures.rst) and stands in signoff/pending. The datasheet (doc/datasheet.rst) gives the model's parameters per corner, the plots and the noise record.
 
 The drawn OTA (`signoff run signoff/tamgauge_ota.toml`) has no DRC error in the kit's KLayout deck or in Magic, matches its schematic in LVS, and covers 38,231 um2. Rows that are missed or not built yet are listed with their reasons in signoff/pending, which CI prints.
 
@@ -53,12 +64,17 @@ The input common-mode range is 0.45 to 0.55 V (bridge excitation 0.9 to 1.1 V). 
 ```
 make sim        # the channel testbench at tt, with its figures
 make layout     # the OTA's GDS under build/layout/
-make test       # the testbench tests, the layout, then signoff run on every configuration in signoff/
+make test       # the measurement tests, the layout, then signoff run on every configuration in signoff/
 make cmrange    # channel and gain over the input common-mode range, outside CI
 make crossings  # the crossings of the ranges, outside CI (both write doc/crossings.rst)
+make model      # the Verilog-A model compiled to build/models/tamgauge_channel.osdi
+make plots      # the datasheet's curves in doc/, outside CI
+make noise-record        # the model's 0.1 to 10 Hz noise record, outside CI (doc/noise_record.rst)
+make noise-record-fault  # the record with its source removed must fail
+tclsh scripts/datasheet.tcl   # the tables of doc/datasheet.rst and this file, from the last signoff runs
 ```
 
-The project needs ngspice 45, tclsh with tcllib, Magic, netgen, KLayout, the SKY130 PDK under $PDK_ROOT (sky130A) and `signoff`, the sign-off command installed on the machine. `make layout-image` also needs a Python with the klayout module ($PYTHON_EXE). `make test` runs `signoff run` on each configuration in signoff/. Only a verdict of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, OpenVAF, tclsh with tcllib, Magic, netgen, KLayout, the SKY130 PDK under $PDK_ROOT (sky130A) and `signoff`, the sign-off command installed on the machine. `make layout-image` also needs a Python with the klayout module ($PYTHON_EXE), and `make plots` and `make noise-record` need gnuplot, which they install from Debian's gnuplot-nox when it is missing. `make test` runs `signoff run` on each configuration in signoff/. Only a verdict of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Files
 
@@ -67,7 +83,10 @@ The project needs ngspice 45, tclsh with tcllib, Magic, netgen, KLayout, the SKY
 | spice/ | one subcircuit a block: tamgauge_bias, tamgauge_ota, tamgauge_gain_network (typed out by scripts/gain_network.tcl), tamgauge_midrail, and tamgauge_channel, which wires them |
 | layout/ | the OTA's Magic Tcl script, and the script that draws doc/tamgauge_ota_layout.png from its GDS |
 | crossings/ | the configuration of the crossings that scripts/crossings.tcl runs outside CI |
-| benches/ | ngspice testbenches, one a row group; the op testbench prints its margin table and scripts/op_margins.tcl reads it |
+| benches/ | ngspice testbenches, one a row group; the op testbench prints its margin table and scripts/op_margins.tcl reads it; benches/model/ holds the block testbenches of the model |
+| models/ | the Verilog-A model of the channel |
+| scripts/ | the network generator, the margin reader, the model testbench (model_bench.tcl with its measurements in model_fit.tcl), the noise record, the crossings runner and the datasheet's table writer |
+| plots/ | the curve testbenches and plots/plots.tcl, which draws the datasheet's plots |
 | signoff/ | the channel's and the drawn OTA's configurations, the copies of the locked limits and the pending list |
-| tests/ | known-answer tests of the testbenches on ideal stand-in cells, and the planted faults |
-| doc/ | the OTA design note with its layout, budgets, design review, crossings (written by scripts/crossings.tcl), failures met |
+| tests/ | known-answer tests of the testbenches on ideal stand-in cells, of the model testbench's measurements and of the noise record's, and the planted faults |
+| doc/ | the datasheet with its plots, the OTA design note with its layout, budgets, design review, crossings (written by scripts/crossings.tcl), noise record (written by scripts/noise_record.tcl), failures met |
