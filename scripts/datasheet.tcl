@@ -199,9 +199,7 @@ proc replace_section {path name text} {
     set begin [expr {[string first \n $document $begin] + 1}]
     set end [expr {[string last \n $document $end] + 1}]
     set document "[string range $document 0 [expr {$begin - 1}]]$text[string range $document $end end]"
-    set sink [open $path w]
-    puts -nonewline $sink $document
-    close $sink
+    model_fit::write_text $path $document
 }
 
 set channel_specs [read_specs signoff/tamgauge.toml]

@@ -28,11 +28,7 @@ proc write_deck {name path {lines {}}} {
         append text "$line\n"
     }
     append text [regsub -all -line {^\.include (benches|spice)/} [join [lrange $body 1 end] \n] ".include $::root/\\1/"]
-    set deck [file join $::run $name.sp]
-    set sink [open $deck w]
-    puts -nonewline $sink $text
-    close $sink
-    return $deck
+    return [model_fit::write_text [file join $::run $name.sp] $text]
 }
 
 # Each run takes the kit's compatibility mode from the init folder that
@@ -135,10 +131,8 @@ if {[catch {
         close $source
         set text [string map [list ".include spice/tamgauge_channel.spice" ".include $run/channel_model_$network_noise.spice" \
             ".include benches/nodeset.spice" "* no nodesets for the model"] $text]
-        set sink [open [file join $run model_$bench.template] w]
-        puts -nonewline $sink $text
-        close $sink
-        set model($bench) [simulate model_$bench [file join $run model_$bench.template] $osdi]
+        set template [model_fit::write_text [file join $run model_$bench.template] $text]
+        set model($bench) [simulate model_$bench $template $osdi]
     }
 } message]} {
     puts stderr "model: $message"

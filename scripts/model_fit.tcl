@@ -40,6 +40,13 @@ proc model_fit::read_table {path {columns 2}} {
     return $rows
 }
 
+proc model_fit::write_text {path text} {
+    set sink [open $path w]
+    puts -nonewline $sink $text
+    close $sink
+    return $path
+}
+
 # Runs a deck in its own folder and returns the figures that it echoes.
 # ngspice's exit code misses some failures, so its log is read for errors too.
 proc model_fit::ngspice {deck ngspice root} {

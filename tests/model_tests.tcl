@@ -29,11 +29,7 @@ proc fails {script} {
 }
 
 proc write_file {name text} {
-    set path [file join $::work $name]
-    set sink [open $path w]
-    puts -nonewline $sink $text
-    close $sink
-    return $path
+    return [model_fit::write_text [file join $::work $name] $text]
 }
 
 # Frequencies from 0.1 Hz to 100 MHz at 20 a decade, as the decks sweep

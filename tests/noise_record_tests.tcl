@@ -31,11 +31,7 @@ proc refused {name pattern script} {
 }
 
 proc write_file {name text} {
-    set path [file join $::work $name]
-    set sink [open $path w]
-    puts -nonewline $sink $text
-    close $sink
-    return $path
+    return [model_fit::write_text [file join $::work $name] $text]
 }
 
 # RMS
