@@ -51,7 +51,8 @@ build/models/tamgauge_channel.osdi: models/tamgauge_channel.va
 	$(OPENVAF) $< -o $@
 
 # CHANNEL AT TYPICAL
-sim: netlists
+# The channel's configuration simulates the drawn OTA, so its GDS comes first.
+sim: netlists layout
 	$(SIGNOFF) sim signoff/tamgauge.toml channel --corner tt
 
 # TESTS AND SIGN-OFF

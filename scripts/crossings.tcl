@@ -115,6 +115,33 @@ proc xhigh_scale {temperature} {
     return [expr {1 + $tc1*$delta + $tc2*$delta*$delta}]
 }
 
+# Process, supply, temperature and passives of each corner in a
+# configuration, read from its [[corner]] tables
+proc corner_settings {config} {
+    set source [open $config]
+    set text [read $source]
+    close $source
+    set settings [dict create]
+    set blocks [lrange [split [string map [list {[[corner]]} \x01] $text] \x01] 1 end]
+    foreach block $blocks {
+        # a corner's table ends where the next table begins
+        regexp {^[^\[]*} $block block
+        set entry [dict create res typical]
+        foreach key {name process vdd temp res} {
+            if {[regexp -line "^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?" $block -> value]} {
+                dict set entry $key $value
+            }
+        }
+        foreach key {name process vdd temp} {
+            if {![dict exists $entry $key]} {
+                error "$config: a corner has no $key"
+            }
+        }
+        dict set settings [dict get $entry name] $entry
+    }
+    return $settings
+}
+
 # SECTIONS
 set five {tt ss_cold ss_hot ff_hot ff_hot_low_supply}
 
@@ -168,11 +195,21 @@ proc crossings_section {} {
         }
         lappend table $line
     }
+    set settings [corner_settings $::crossing_config]
+    set definitions {}
+    foreach corner $corners {
+        set entry [dict get $settings $corner]
+        lappend definitions [list $corner [dict get $entry process] "[dict get $entry vdd] V" \
+            "[dict get $entry temp] C" [dict get $entry res]]
+    }
     set text "Crossings of the ranges\n-----------------------\n\n"
     append text "Each block's shortest testbench runs once at the crossings that the\n"
     append text "specification's ranges allow beyond the five corners\n"
     append text "(``signoff sim $::crossing_config startup op loop ac gain channel``,\n"
-    append text "netlist: $::netlist(corners)).\n\n"
+    append text "netlist: $::netlist(corners)). The crossings are these, with the passives\n"
+    append text "(res_high_po, res_xhigh_po and MIM) at their typical, high or low card.\n\n"
+    append text [list_table "Crossings" {Crossing Process Supply Temperature Passives} $definitions]
+    append text \n
     append text [list_table "Figures at the crossings" [linsert $corners 0 Figure] $table]
     append text "\nVerdicts as signoff printed them:\n\n" [verdicts $rows]
 

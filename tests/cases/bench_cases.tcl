@@ -89,3 +89,15 @@ case op_dead_core op {core_resistance 1e15} {{fails}}
 # The margin table cut short, and a log with no table, must fail.
 log_case op_table_short op op_table_short.log {{fails}}
 log_case op_table_missing op op_table_missing.log {{fails}}
+
+# Each stand-in OTA draws its 0.9 uA through rbias and its ibias pin, the
+# mid-rail stand-in 0.2 uA in its 9 MOhm divider, and the bias stand-in its
+# 0.9 uA sourcing leg and a core of (1.8 V - Vgs)/core_resistance.
+case currents_resistive currents {} {
+    {idd_ota1_ua 0.88 0.92} {idd_ota2_ua 0.88 0.92} {ibias_ota1_ua 0.88 0.92}
+    {ibias_ota2_ua 0.88 0.92} {idd_midrail_ua 0.195 0.205} {idd_bias_ua 1.45 1.65}
+    {idd_total_ua 3.35 3.6}
+}
+case currents_strong_core currents {core_resistance 1meg} {
+    {idd_bias_ua 1.95 2.25} {idd_midrail_ua 0.195 0.205} {idd_ota1_ua 0.88 0.92}
+}
