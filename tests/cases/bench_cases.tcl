@@ -89,3 +89,20 @@ case op_dead_core op {core_resistance 1e15} {{fails}}
 # The margin table cut short, and a log with no table, must fail.
 log_case op_table_short op op_table_short.log {{fails}}
 log_case op_table_missing op op_table_missing.log {{fails}}
+
+# The stand-in divider puts half of vdd's ripple on vmid, and out follows
+# vmid through both loops: out - vmid = -(50 + 1/0.98) (jf/GBW) vmid, so
+# PSRR = 50 GBW/(0.5 x 51.02 f) = 1.96 GBW/f, 75.4 dB at 100 Hz with a GBW
+# of 300 kHz and 15.4 dB at 100 kHz, where PSRR = 100 BW/f still holds for a
+# single pole. A quarter of the ripple, or twice the GBW, gains 6.0 dB.
+case psrr_vmid_lag psrr {} {
+    {psrr_100hz_db 75.1 75.7} {psrr_1khz_db 55.1 55.7} {psrr_100khz_db 15.1 15.8}
+    {supply_100hz_db -41.7 -41.1} {gain 49.9 50.1}
+}
+case psrr_quarter_ripple psrr {midrail_ratio 0.25} {
+    {psrr_100hz_db 81.1 81.7} {psrr_1khz_db 61.1 61.7}
+}
+case psrr_double_gbw psrr {ota_transconductance 2m} {
+    {psrr_100hz_db 81.1 81.7} {psrr_1khz_db 61.1 61.7}
+}
+case psrr_dead_channel psrr {ota_transconductance 1e-12} {{fails}}
