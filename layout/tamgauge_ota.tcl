@@ -14,6 +14,10 @@ set rz_l 42.4             ;# each of the two nulling resistor segments
 set cc_side 25.67
 set cc_nx 3
 set cc_ny 3
+set well_res_l 34.0       ;# each of the well filter's segments
+set well_res_count 29
+set well_res_pitch 1.6
+set well_cap_side 30.0
 
 # PLACEMENT
 # A and B are the two sides, D a dummy. The degeneration strings follow the
@@ -24,7 +28,7 @@ set deg_pattern {D A B B A B A A B D}
 set track_pitch 0.8
 set res_pitch 4.0
 set column_pitch 1.2
-set columns {vdd vss ibias tail mirror first out}
+set columns {vdd vss ibias tail mirror first out well}
 
 # With botc 0 the generator moves the diffusion down by half a gate contact.
 set diff_shift(n) 0.155
@@ -293,7 +297,7 @@ sky130::subconn_guard_draw
 
 # INPUT PAIR
 set pair_ring_y0 [expr {$load_ring_y1 + 3.0}]
-set y [tracks pair {first mirror tail vdd} [expr {$pair_ring_y0 + 1.2}] 1]
+set y [tracks pair {first mirror tail well} [expr {$pair_ring_y0 + 1.2}] 1]
 set pair_yc [expr {$y + 1.0 + $pair_w / 2.0}]
 set y [tracks pair.top {inn inp} [expr {$pair_yc + $pair_w / 2.0 + 1.2}] 1]
 set pair_ring_y1 [expr {$y + 1.2}]
@@ -301,7 +305,7 @@ set pair_x0 [expr {$load_ring_x0 + 1.5 + $pair_l / 2.0}]
 set pair_pitch [expr {$pair_l + 2.0}]
 set x [mos_row pair p sky130_fd_pr__pfet_01v8_lvt $pair_w $pair_l $pair_pattern \
     {A {inn mirror tail} B {inp first tail}} {A xm1 B xm2 D xmpd} \
-    $pair_x0 $pair_yc $pair_pitch $pair_ring_y1 vdd]
+    $pair_x0 $pair_yc $pair_pitch $pair_ring_y1 well]
 set pair_ring_x1 [expr {$x + $pair_l / 2.0 + 1.5}]
 box values [um $load_ring_x0] [um $pair_ring_y0] [um $pair_ring_x1] [um $pair_ring_y1]
 sky130::nwell_draw
@@ -404,6 +408,66 @@ set out_x [expr {$cc_x0 + 1.0}]
 reach out.load $out_x
 via2 $out_x $track_y(out.load)
 vwire m3 $out_x [expr {$cc_y1 - 0.1}] $track_y(out.load) 0.4
+
+# WELL FILTER
+# The resistor segments stand in the free band beside the load, joined
+# alternately at the bottom and at the top, with the capacitor over their
+# right part. The vdd end and the well end reach their columns on metal2
+# across the band, where no track runs, and the bottom plate drops on metal3
+# to the load's vss track.
+set well_yc $load_yc
+set well_x0 [expr {$load_ring_x1 + 4.4}]
+set well_top [expr {$well_yc + $well_res_l / 2.0 + 1.0}]
+set well_bottom [expr {$well_yc - $well_res_l / 2.0 - 1.0}]
+for {set index 0} {$index < $well_res_count} {incr index} {
+    set xr [expr {$well_x0 + $index * $well_res_pitch}]
+    device xrwell$index sky130_fd_pr__res_xhigh_po_0p35 $xr $well_yc w 0.35 l $well_res_l nx 1 guard 0
+    if {$index > 0} {
+        set ty [expr {$index % 2 ? $well_bottom : $well_top}]
+        hwire m1 $ty [expr {$xr - $well_res_pitch}] $xr 0.3
+    }
+}
+set well_end_x [expr {$well_x0 + ($well_res_count - 1) * $well_res_pitch}]
+via1 $well_x0 $well_top
+via1 $well_end_x $well_bottom
+set vdd_column [dict get $column_x vdd]
+set well_column [dict get $column_x well]
+hwire m2 $well_top $well_x0 $vdd_column
+via2 $vdd_column $well_top
+lappend column_ys(vdd) $well_top
+hwire m2 $well_bottom $well_end_x $well_column
+via2 $well_column $well_bottom
+lappend column_ys(well) $well_bottom
+
+set wc_pitch_x [expr {$well_cap_side + 3.06}]
+set wc_half_x [expr {(2 * $wc_pitch_x - 1.2) / 2.0}]
+set wc_half_y [expr {($well_cap_side + 1.6 - 1.2) / 2.0}]
+set wc_x1 [expr {$channel_x - 4.0}]
+set wc_x0 [expr {$wc_x1 - 2 * $wc_half_x}]
+set wc_xc [expr {$wc_x0 + $wc_half_x}]
+device xcwell sky130_fd_pr__cap_mim_m3_1 $wc_xc $well_yc w $well_cap_side l $well_cap_side nx 2 ny 1
+set wc_y0 [expr {$well_yc - $wc_half_y}]
+set wc_y1 [expr {$well_yc + $wc_half_y}]
+set gx [expr {$wc_x0 + $well_cap_side + 1.86}]
+rect m3 $gx $wc_y0 [expr {$gx + 1.2}] $wc_y1
+set wc_bar_y [expr {$wc_y1 + 0.6 + 1.5}]
+# A single row leaves each top plate's metal4 short of the array's edge, so the
+# bars start inside the plate.
+for {set column 0} {$column < 2} {incr column} {
+    set cx [expr {$wc_x0 + $column * $wc_pitch_x + 0.395}]
+    rect m4 $cx [expr {$wc_y1 - 1.0}] [expr {$cx + $well_cap_side - 0.39}] $wc_bar_y
+}
+set wc_tap_x [expr {$wc_x1 + 1.0}]
+hwire m4 $wc_bar_y [expr {$wc_x0 + 0.395}] [expr {$wc_tap_x + 0.3}] 1.0
+via3 $wc_tap_x $wc_bar_y
+via2 $wc_tap_x $wc_bar_y
+hwire m2 $wc_bar_y $wc_tap_x $well_column
+via2 $well_column $wc_bar_y
+lappend column_ys(well) $wc_bar_y
+set wc_vss_x [expr {$wc_x0 + 1.0}]
+via2 $wc_vss_x $track_y(vss.load)
+vwire m3 $wc_vss_x [expr {$wc_y0 + 0.1}] $track_y(vss.load) 0.4
+reach vss.load $wc_vss_x
 
 # TRACKS AND COLUMNS
 foreach key [array names track_x0] {

@@ -2,14 +2,17 @@
 # Types out spice/tamgauge_gain_network.spice: two halves, each built from its own res_xhigh_po unit.
 
 # UNITS
-# R1 and R2 share a 1 MOhm unit. R3 and R4 share a 0.5 MOhm unit, because
-# R4's body capacitance sits inside OTA2's loop.
+# R1 and R2 share a 1 MOhm unit. R3 and R4 share a 1 MOhm unit on the narrowest
+# drawable width, because R4's body capacitance sits inside OTA2's loop.
 set feedback_width 0.69
 set feedback_length 317.0
 set feedback_ohms "1 MOhm"
-set output_width 0.69
-set output_length 158.5
-set output_ohms "0.5 MOhm"
+set output_width 0.35
+set output_length 135.6
+set output_ohms "1 MOhm"
+
+# BALANCE CAPACITOR
+set balance_side 14.6
 
 # ARRAYS
 # R1 and R4 are one string of series_units. R2 and R3 are strings of
@@ -39,7 +42,8 @@ puts $out ".subckt tamgauge_gain_network v1 fb1 vmid fb2 out vss"
 puts $out ""
 puts $out "* R1 and R2 use a $feedback_ohms unit (w = $feedback_width um, l = $feedback_length um), R3 and R4 a"
 puts $out "* $output_ohms unit (w = $output_width um, l = $output_length um). A high R1 keeps the buffer's output"
-puts $out "* resistance out of the common-mode gain. R4's body RC stays near 13 us for OTA2's margin."
+puts $out "* resistance out of the common-mode gain. R2 = R3 cancels the currents that the OTAs' wells"
+puts $out "* inject into fb1 and fb2. R4's body RC stays near 12 us for OTA2's margin."
 puts $out ""
 puts $out "* R1, vmid to fb1"
 series $out r1 vmid fb1 $series_units $feedback_width $feedback_length "unit of R1, 49 in series"
@@ -57,6 +61,11 @@ puts $out "* FEED-FORWARD CAPACITOR"
 puts $out "* Cf must stay at least three times the capacitance on fb1 (1.9 to 2.0 pF of"
 puts $out "* OTA1's pair, about 0.1 pF of the arms), whatever R2 is."
 puts $out "xcf fb1 v1 sky130_fd_pr__cap_mim_m3_1 w=80.5 l=80.5 \$ 13 pF, zero near 12 kHz with R2"
+puts $out ""
+puts $out "* BALANCE CAPACITOR"
+puts $out "* Z1 must follow Z2 above DC, so R1 C1 equals R2 Cf plus R1's own body lag."
+puts $out "* The bottom plate sits on vmid, which the buffer drives."
+puts $out "xcbal fb1 vmid sky130_fd_pr__cap_mim_m3_1 w=$balance_side l=$balance_side \$ R1 C1 near 22 us, the 13 us of R2 Cf and about 9 us of R1's body"
 puts $out ""
 puts $out "* WIRE LOAD ESTIMATES"
 puts $out "cwire_fb1 fb1 vss 20f"

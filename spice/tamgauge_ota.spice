@@ -11,16 +11,55 @@ xmt5 tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8
 xmt6 tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail unit
 
 * INPUT PAIR
-* The n-well is tied to vdd, not to tail. With the body on its source the pair
-* leaves saturation at ff_hot, because the lvt threshold falls too far when hot.
-xm1a mirror inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 100/10 per side for 1/f, L = 0.41 x 7 um x (1 + gm4 R = 3.4) = 9.8 um, the optimum against the load
-xm1b mirror inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ quarter of the inn device
-xm1c mirror inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ quarter of the inn device
-xm1d mirror inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ quarter of the inn device
-xm2a first inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ quarter of the inp device
-xm2b first inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ quarter of the inp device
-xm2c first inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ quarter of the inp device
-xm2d first inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ quarter of the inp device
+* The n-well is tied to vdd through the well filter, not to tail. With the body
+* on its source the pair leaves saturation at ff_hot, because the lvt threshold
+* falls too far when hot.
+xm1a mirror inn tail well sky130_fd_pr__pfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 100/10 per side for 1/f, L = 0.41 x 7 um x (1 + gm4 R = 3.4) = 9.8 um, the optimum against the load
+xm1b mirror inn tail well sky130_fd_pr__pfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ quarter of the inn device
+xm1c mirror inn tail well sky130_fd_pr__pfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ quarter of the inn device
+xm1d mirror inn tail well sky130_fd_pr__pfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ quarter of the inn device
+xm2a first inp tail well sky130_fd_pr__pfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ quarter of the inp device
+xm2b first inp tail well sky130_fd_pr__pfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ quarter of the inp device
+xm2c first inp tail well sky130_fd_pr__pfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ quarter of the inp device
+xm2d first inp tail well sky130_fd_pr__pfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ quarter of the inp device
+
+* WELL FILTER
+* The pair couples its n-well into fb1 and fb2 through its gate-to-body
+* capacitance (about 1.3 pF a side). The well therefore takes vdd through an RC
+* low-pass near 6 kHz, which serves 100 kHz. Only the well's junction leakage
+* flows in the resistor. The resistor is 29 segments of 34 um, which fold beside
+* the load, and the capacitor's bottom plate sits on vss.
+xrwell0 vdd well_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34 $ 251 kOhm, 7.3 MOhm in all, narrowest drawable width for the most ohms a square
+xrwell1 well_1 well_2 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell2 well_2 well_3 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell3 well_3 well_4 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell4 well_4 well_5 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell5 well_5 well_6 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell6 well_6 well_7 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell7 well_7 well_8 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell8 well_8 well_9 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell9 well_9 well_10 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell10 well_10 well_11 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell11 well_11 well_12 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell12 well_12 well_13 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell13 well_13 well_14 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell14 well_14 well_15 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell15 well_15 well_16 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell16 well_16 well_17 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell17 well_17 well_18 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell18 well_18 well_19 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell19 well_19 well_20 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell20 well_20 well_21 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell21 well_21 well_22 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell22 well_22 well_23 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell23 well_23 well_24 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell24 well_24 well_25 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell25 well_25 well_26 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell26 well_26 well_27 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell27 well_27 well_28 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xrwell28 well_28 well vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xcwell1 well vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, two give 26 us with the resistor
+xcwell2 well vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * DEGENERATED MIRROR LOAD
 xm3a mirror mirror src3 vss sky130_fd_pr__nfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 160/7 per side: W/L 5.7 for a low Vgs, L at the 1/f optimum against the pair
