@@ -219,6 +219,36 @@ plot '$path' skip 1 using (\$1*1e6):2 with lines lw 2 lc rgb '#1f4e9a' title 'co
 "
 }
 
+# SUPPLY REJECTION
+# The floor is the channel's own lag in following vmid, which carries half of
+# vdd's ripple: PSRR = 100 BW/f, drawn from the ac testbench's bandwidth.
+proc psrr_plot {} {
+    simulate psrr_curve {tt ss_cold}
+    simulate ac_curve {tt ss_cold}
+    set curves {}
+    foreach corner {tt ss_cold} colour {#1f4e9a #c0392b} {
+        set path [curve psrr_curve $corner]
+        set low [format %.1f [figure psrr_curve $corner psrr_100hz_db]]
+        set mid [format %.1f [figure psrr_curve $corner psrr_1khz_db]]
+        set bandwidth [figure ac_curve $corner bw_khz]
+        lappend curves "'$path' skip 1 using 1:2 with lines lw 2 lc rgb '$colour' title '$corner: $low dB at 100 Hz, $mid dB at 1 kHz'"
+        lappend curves "20*log10(100*$bandwidth*1e3/x) with lines dt 2 lc rgb '$colour' title '$corner floor, 100 BW/f with BW = [format %.2f $bandwidth] kHz'"
+    }
+    draw plot_psrr "
+set title 'Supply rejection of out - vmid, input-referred (differential gain over supply gain)'
+set logscale x
+set xrange \[10:1e6\]
+set yrange \[0:110\]
+set format x '10^{%L}'
+set xlabel 'Frequency (Hz)'
+set ylabel 'PSRR (dB)'
+set bmargin 5
+set key top right noenhanced
+[footnote psrr_curve]
+plot [join $curves {, }]
+"
+}
+
 # MODEL AGAINST TRANSISTORS
 # The model testbench leaves its ac decks for both in its run folder. Each is
 # run again there with its curve written out.
@@ -280,4 +310,5 @@ noise_plot
 response_plot
 loop_plot
 startup_plot
+psrr_plot
 model_plot
