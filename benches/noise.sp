@@ -8,8 +8,6 @@ xchannel vdd 0 inp inn out vmid tamgauge_channel
 vsig inp bridge_p dc 0 ac 1
 
 * RESISTANCE PROBES
-* res_xhigh_po makes no thermal noise in ngspice, so the network's and the
-* divider's are added from their resistances, which these copies measure.
 xnetwork_probe probe_v1 probe_fb1 probe_vmid probe_fb2 probe_out 0 tamgauge_gain_network
 vprobe_v1 probe_v1 0 dc 0.1
 vprobe_fb1 probe_fb1 0 dc 0
@@ -20,6 +18,27 @@ xdivider_probe probe_supply 0 probe_tap tamgauge_midrail_divider
 vprobe_supply probe_supply 0 dc 1
 vprobe_tap probe_tap 0 dc 0
 
+* BODY NOISE OF RES_XHIGH_PO
+* The body of res_xhigh_po is a behavioural resistor, so ngspice leaves it
+* silent (its heads are plain and noisy). Each arm of the network and each
+* half of the divider gets a plain resistor of its probed value, which makes
+* the noise, and a VCCS of minus its conductance, so DC and AC are unchanged.
+* They reach the channel's inner nets by their flattened names
+* (xchannel.fb1). The model testbench drops every line that names rnoise_
+* or gcancel_.
+rnoise_r1 vmid xchannel.fb1 1g
+gcancel_r1 vmid xchannel.fb1 vmid xchannel.fb1 -1n
+rnoise_r2 xchannel.fb1 xchannel.v1 1g
+gcancel_r2 xchannel.fb1 xchannel.v1 xchannel.fb1 xchannel.v1 -1n
+rnoise_r3 xchannel.v1 xchannel.fb2 1g
+gcancel_r3 xchannel.v1 xchannel.fb2 xchannel.v1 xchannel.fb2 -1n
+rnoise_r4 xchannel.fb2 out 1g
+gcancel_r4 xchannel.fb2 out xchannel.fb2 out -1n
+rnoise_upper vdd xchannel.xmid.tap 1g
+gcancel_upper vdd xchannel.xmid.tap vdd xchannel.xmid.tap -1n
+rnoise_lower xchannel.xmid.tap 0 1g
+gcancel_lower xchannel.xmid.tap 0 xchannel.xmid.tap 0 -1n
+
 .control
 set num_threads=1
 
@@ -27,10 +46,10 @@ set num_threads=1
 op
 let r2 = 0.1/abs(i(vprobe_fb1))
 let r3 = 0.1/abs(i(vprobe_fb2))
-let divider_upper = 1/abs(i(vprobe_supply))
+let upper = 1/abs(i(vprobe_supply))
 set r2 = "$&r2"
 set r3 = "$&r3"
-set divider_upper = "$&divider_upper"
+set upper = "$&upper"
 alter vprobe_v1 dc=0
 alter vprobe_vmid dc=0.1
 alter vprobe_out dc=0.1
@@ -38,48 +57,90 @@ alter vprobe_tap dc=1
 op
 let r1 = 0.1/abs(i(vprobe_fb1))
 let r4 = 0.1/abs(i(vprobe_fb2))
-let divider_lower = 1/abs(i(vprobe_tap))
+let lower = 1/abs(i(vprobe_tap))
 set r1 = "$&r1"
 set r4 = "$&r4"
-set divider_lower = "$&divider_lower"
+set lower = "$&lower"
 alter vprobe_v1 dc=0.1
 alter vprobe_vmid dc=0
 alter vprobe_out dc=0
 alter vprobe_tap dc=0
 
-* TRANSISTOR NOISE
-noise v(out) vsig dec 20 0.1 10
-let transistors = inoise_total
+* An open or shorted probe reads outside 1 kOhm to 10 GOhm.
+foreach name $r1 $r2 $r3 $r4 $upper $lower
+  if ($name < 1k) | ($name > 10g)
+    echo "noise: a probe reads $name Ohm"
+    quit 1
+  end
+end
 
-* THERMAL NOISE ADDED BY HAND
-* Input-referred with ideal OTAs, G = 1 + R4/R3. The network's term comes to
-* about R2 + R3 of noise resistance (1.5 MOhm, 0.49 uVrms at tt). The probes
-* read each arm at its 25 C value because the model drops res_xhigh_po's
-* temperature coefficient, so the term is high when hot and about 8 % low at
-* -40 C. The divider's Thevenin noise reaches out with a gain of one and is
-* taken unfiltered.
+* NOISE RESISTORS
+* The probes read each arm at its 25 C value, because the kit's model drops
+* res_xhigh_po's temperature coefficient, so the term is high when hot and
+* about 8 % low at -40 C. The heads are inside the probed value as well,
+* about 0.02 % of an arm.
+alter rnoise_r1 = $r1
+alter rnoise_r2 = $r2
+alter rnoise_r3 = $r3
+alter rnoise_r4 = $r4
+alter rnoise_upper = $upper
+alter rnoise_lower = $lower
+alter gcancel_r1 gain = -1/$r1
+alter gcancel_r2 gain = -1/$r2
+alter gcancel_r3 gain = -1/$r3
+alter gcancel_r4 gain = -1/$r4
+alter gcancel_upper gain = -1/$upper
+alter gcancel_lower gain = -1/$lower
+
+* BAND FROM 0.1 TO 10 HZ
+* The last argument of noise keeps each device's share, which the post
+* script groups from noise_band.txt. It also fails the run when one of the
+* added resistors adds nothing at the input.
+noise v(out) vsig dec 20 0.1 10 1
+set total = "$&inoise_total"
+print all > noise_band.txt
+
+* WHITE FLOOR AT 1 KHZ
+* A single point leaves the spectrum as the current plot.
+noise v(out) vsig lin 1 1k 1k 1
+set floor = "$&inoise_spectrum"
+print all > noise_white.txt
+
+* NETWORK BY HAND
+* With ideal OTAs and G = 1 + R4/R3, the network's term comes to about
+* R2 + R3 of noise resistance and the divider's Thevenin noise reaches out
+* with a gain of one. The post script holds the in-circuit terms to these.
 let r1 = $r1
 let r2 = $r2
 let r3 = $r3
 let r4 = $r4
-let divider_upper = $divider_upper
-let divider_lower = $divider_lower
+let upper = $upper
+let lower = $lower
 let four_kt = 4*1.380649e-23*(273.15 + $temp)
 let band = 10 - 0.1
 let gain = 1 + r4/r3
 let network_resistance = ((r4/r3)^2*r2^2*(1/r1 + 1/r2) + r4^2*(1/r3 + 1/r4))/gain^2
 let network = sqrt(four_kt*network_resistance*band)
-let divider = sqrt(four_kt*divider_upper*divider_lower/(divider_upper + divider_lower)*band)/gain
-let total = sqrt(transistors^2 + network^2 + divider^2)
+let divider = sqrt(four_kt*upper*lower/(upper + lower)*band)/gain
 
-let vn_uvrms = total*1e6
-let transistors_uvrms = transistors*1e6
-let network_uvrms = network*1e6
-let divider_uvrms = divider*1e6
+let vn_uvrms = $total*1e6
+let white_nv = $floor*1e9
+let network_hand_uvrms = network*1e6
+let divider_hand_uvrms = divider*1e6
+let r1_mohm = r1/1e6
+let r2_mohm = r2/1e6
+let r3_mohm = r3/1e6
+let r4_mohm = r4/1e6
+let divider_mohm = (upper + lower)/1e6
 echo "vn_uvrms = $&vn_uvrms"
-echo "vn_transistors_uvrms = $&transistors_uvrms"
-echo "vn_network_uvrms = $&network_uvrms"
-echo "vn_divider_uvrms = $&divider_uvrms"
+echo "vn_white_nv = $&white_nv"
+echo "vn_network_by_hand_uvrms = $&network_hand_uvrms"
+echo "vn_divider_by_hand_uvrms = $&divider_hand_uvrms"
 echo "network_gain = $&gain"
+echo "r1_mohm = $&r1_mohm"
+echo "r2_mohm = $&r2_mohm"
+echo "r3_mohm = $&r3_mohm"
+echo "r4_mohm = $&r4_mohm"
+echo "divider_mohm = $&divider_mohm"
 .endc
 .end

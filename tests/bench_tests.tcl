@@ -15,7 +15,7 @@ proc case {name bench parameters expectations} {
     lappend ::cases [list $name $bench $parameters $expectations]
 }
 # A testbench's post script reads its log, as signoff runs it.
-set posts [dict create op [file join $root scripts op_margins.tcl]]
+set posts [dict create op [file join $root scripts op_margins.tcl] noise [file join $root scripts noise_groups.tcl]]
 
 # log_case NAME BENCH LOG EXPECTATIONS runs BENCH's post script on a log of tests/cases.
 set log_cases {}

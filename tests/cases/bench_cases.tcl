@@ -45,12 +45,31 @@ case startup_branch_on startup {start_gate 0} {{absent settle_us}}
 case supply_resistive supply {} {{idd_ua 3.1 3.5}}
 case supply_dead_core supply {core_resistance 1e15} {{absent idd_ua}}
 
-# The stand-in network is noisy plain resistors, so ngspice's own figure
-# must equal the one added by hand: 57 nV/rtHz over 9.9 Hz.
-case noise_network_by_hand noise {} {
-    {vn_transistors_uvrms 0.174 0.184} {vn_network_uvrms 0.174 0.184}
-    {vn_divider_uvrms 0.0118 0.0125} {vn_uvrms 0.247 0.261}
+# The stand-in network and divider are silent, as res_xhigh_po's bodies
+# are, so their whole noise comes from the testbench's added resistors and
+# must equal the ideal-OTA figure: 57 nV/rtHz over 9.9 Hz, and 12.2 nV over
+# 9.9 Hz through the divider. Each OTA stand-in carries a kit-shaped
+# 16.255 kOhm in series with its input, 16.41 nV/rtHz at 27 C, and both
+# reach the input with a weight of one: 23.21 nV/rtHz, 73.0 nVrms.
+case noise_every_resistor noise {} {
+    {vn_network_uvrms 0.174 0.184} {vn_network_by_hand_uvrms 0.174 0.184}
+    {vn_divider_uvrms 0.0118 0.0125} {vn_ota_resistors_uvrms 0.0716 0.0745}
+    {vn_uvrms 0.189 0.198} {vn_transistors_uvrms 0 0.001}
+    {vn_no_resistors_uvrms 0 0.001}
+    {white_network_nv 55.5 58.5} {white_ota_resistors_nv 22.7 23.7}
+    {vn_white_nv 61 64} {high_po_resistors 2 2}
 }
+# Twice the network and twice the OTA's resistor: both terms rise by sqrt(2).
+case noise_network_doubled noise {network_scale 2} {
+    {vn_network_uvrms 0.246 0.260} {vn_ota_resistors_uvrms 0.0716 0.0745}
+}
+case noise_ota_resistor_doubled noise {ota_resistor 32.255k} {
+    {vn_ota_resistors_uvrms 0.1013 0.1053} {vn_network_uvrms 0.174 0.184}
+}
+# A silent body, an open arm and a run without its device plots must fail.
+case noise_silent_body noise {ota_resistor_noisy 0} {{fails}}
+case noise_open_arm noise {network_r2 1e12} {{fails}}
+log_case noise_no_device_plots noise noise_no_device_plots.log {{fails}}
 
 # e = -2.04 %, common-mode gain 0.0204 against 49: 67.6 dB
 case cmrr_ratio_error cmrr {gain_arm 48} {
