@@ -104,33 +104,41 @@ if {[catch {
         lappend parameters $name [dict get $network $name]
     }
     lappend parameters mid_ratio $mid_ratio r_mid $r_mid white_mid $white_mid
-    foreach network_noise {1 0} {
-        set sink [open [file join $run channel_model_$network_noise.spice] w]
-        puts $sink ".subckt tamgauge_channel vdd vss inp inn out vmid"
-        puts $sink "nmodel vdd vss inp inn out vmid tamgauge_channel_card"
-        puts $sink ".ends tamgauge_channel"
-        puts -nonewline $sink ".model tamgauge_channel_card tamgauge_channel_model"
-        foreach {name value} $parameters {
-            puts -nonewline $sink [format "\n+ %s=%.8g" $name $value]
-        }
-        puts $sink "\n+ network_noise=$network_noise"
-        close $sink
+    set sink [open [file join $run channel_model_1.spice] w]
+    puts $sink ".subckt tamgauge_channel vdd vss inp inn out vmid"
+    puts $sink "nmodel vdd vss inp inn out vmid tamgauge_channel_card"
+    puts $sink ".ends tamgauge_channel"
+    puts -nonewline $sink ".model tamgauge_channel_card tamgauge_channel_model"
+    foreach {name value} $parameters {
+        puts -nonewline $sink [format "\n+ %s=%.8g" $name $value]
     }
+    puts $sink "\n+ network_noise=1"
+    close $sink
 
     # TRANSISTORS AND MODEL ON THE SAME TESTBENCHES
-    # The noise testbench adds the network's thermal noise by hand from its
-    # own probes, so the model's resistors are silent there and the two are
-    # compared on their .noise part alone.
+    # On the transistors the noise testbench adds the bodies' noise of the
+    # network and the divider across their arms. The model's arms make their
+    # own, and its channel has no inner nets to add it across, so the model's
+    # copy of the testbench drops the added resistors (every line that names
+    # rnoise_ or gcancel_) and the two are compared on the whole figure.
     set osdi [list .control "pre_osdi [file join $run tamgauge_channel.osdi]" .endc]
     foreach bench {ac noise gain} {
         set transistors($bench) [simulate transistors_$bench benches/$bench.sp]
-        set network_noise [expr {$bench eq "noise" ? 0 : 1}]
         set deck [file join $root benches $bench.sp]
         set source [open $deck]
         set text [read $source]
         close $source
-        set text [string map [list ".include spice/tamgauge_channel.spice" ".include $run/channel_model_$network_noise.spice" \
+        set text [string map [list ".include spice/tamgauge_channel.spice" ".include $run/channel_model_1.spice" \
             ".include benches/nodeset.spice" "* no nodesets for the model"] $text]
+        if {$bench eq "noise"} {
+            set kept {}
+            foreach line [split $text \n] {
+                if {![regexp {rnoise_|gcancel_} $line]} {
+                    lappend kept $line
+                }
+            }
+            set text [join $kept \n]
+        }
         set template [model_fit::write_text [file join $run model_$bench.template] $text]
         set model($bench) [simulate model_$bench $template $osdi]
     }
@@ -153,11 +161,11 @@ if {[catch {
     report bw_estimate_khz $estimate
     report bw_estimate_error_signed_pct [model_fit::error_pct $estimate $bw_transistors]
 
-    set vn [model_fit::figure $model(noise) vn_transistors_uvrms "model noise"]
-    set vn_transistors [model_fit::figure $transistors(noise) vn_transistors_uvrms "transistor noise"]
+    set vn [model_fit::figure $model(noise) vn_uvrms "model noise"]
+    set vn_transistors [model_fit::figure $transistors(noise) vn_uvrms "transistor noise"]
     report noise_uvrms $vn
     report noise_transistors_uvrms $vn_transistors
-    report noise_total_uvrms [model_fit::figure $model(noise) vn_uvrms "model noise"]
+    report noise_total_uvrms $vn
     compare noise $vn $vn_transistors
 
     set gain [model_fit::figure $model(gain) gain "model gain"]

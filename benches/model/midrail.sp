@@ -4,11 +4,41 @@ xbias vdd 0 ibias_ota1 ibias_ota2 ibias_mid tamgauge_bias
 xmid vdd 0 ibias_mid vmid tamgauge_midrail
 iload 0 vmid dc 0 ac 1
 
+* DIVIDER BODY NOISE
+* As in the noise testbench: res_xhigh_po's body is silent, so each half of
+* the divider gets a plain resistor of its probed value and a VCCS of minus
+* its conductance.
+xdivider_probe probe_supply 0 probe_tap tamgauge_midrail_divider
+vprobe_supply probe_supply 0 dc 1
+vprobe_tap probe_tap 0 dc 0
+rnoise_upper vdd xmid.tap 1g
+gcancel_upper vdd xmid.tap vdd xmid.tap -1n
+rnoise_lower xmid.tap 0 1g
+gcancel_lower xmid.tap 0 xmid.tap 0 -1n
+
 .control
 set num_threads=1
 op
 let ratio = v(vmid)/v(vdd)
 echo "mid_ratio = $&ratio"
+let upper = 1/abs(i(vprobe_supply))
+set upper = "$&upper"
+alter vprobe_tap dc=1
+op
+let lower = 1/abs(i(vprobe_tap))
+set lower = "$&lower"
+alter vprobe_tap dc=0
+foreach value $upper $lower
+  if ($value < 1k) | ($value > 10g)
+    echo "midrail: a divider probe reads $value Ohm"
+    quit 1
+  end
+end
+alter rnoise_upper = $upper
+alter rnoise_lower = $lower
+alter gcancel_upper gain = -1/$upper
+alter gcancel_lower gain = -1/$lower
+
 ac lin 1 1 1
 let resistance = mag(v(vmid))
 echo "r_mid = $&resistance"
