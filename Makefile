@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := spice/tamgauge_gain_network.spice
 
 .PHONY: all netlists model check-generated layout layout-image sim bench-tests model-tests signoff test clean cmrange crossings plots \
-	noise-record noise-record-fault noise-record-tests
+	noise-record noise-record-fault noise-record-tests load-noise
 
 all: netlists
 
@@ -83,6 +83,11 @@ crossings: netlists
 plots: netlists layout
 	command -v gnuplot >/dev/null || (apt-get update && apt-get install -y --no-install-recommends gnuplot-nox)
 	$(TCLSH) plots/plots.tcl
+
+# The OTA's schematic with its degenerated load and with the resistors
+# shorted, written into doc/ota.rst.
+load-noise:
+	$(TCLSH) scripts/load_noise.tcl
 
 noise-record: netlists layout
 	command -v gnuplot >/dev/null || (apt-get update && apt-get install -y --no-install-recommends gnuplot-nox)

@@ -74,7 +74,7 @@ one sigma from mismatch, and gain error is against 50.
      - 0.25
    * - gain network
      - 0.5
-     - 0.49 (noise testbench, tt, schematic, added by hand)
+     - 0.49 (noise testbench, tt, in the circuit)
      - 0.02
      - e sigma 0.117 % (cmrr testbench, tt, 30 samples, OTA extracted)
      - 0.1
@@ -100,9 +100,7 @@ one sigma from mismatch, and gain error is against 50.
 Within each OTA the noise splits as 0.66 uVrms from the pair, 0.72 uVrms from
 the degenerated load, 0.06 uVrms from the degeneration resistors and 0.04
 uVrms from the rest (OTA testbench, tt, first cut with gm R = 3.8; the load's
-share rises with the present gm R of 2.4). The noise testbench prints the
-transistors' share, the network's thermal noise (0.491 uVrms at tt) and the divider's (0.012 uVrms) apart. The last two are added by hand,
-because res_xhigh_po makes no thermal noise in ngspice.
+share rises with the present gm R of 2.4).
 
 The network's noise allowance was raised from 0.2 to 0.5 uVrms when R2 and R3
 went up for CMRR. Its term is about R2 + R3 of input-referred noise resistance
@@ -120,3 +118,102 @@ The gain error is carried by OTA1's DC gain, 80.3 dB at tt and 77.4 dB at
 ff_hot_low_supply against the 86 dB budgeted, while OTA2 has 93.1 dB or more
 (loop testbench, Tian loop gain over the feedback factor). The gain error is
 -0.12 % at tt and -0.20 % at ff_hot_low_supply, inside its budget.
+
+Noise of the kit resistors
+--------------------------
+
+Every res_high_po in the channel makes its thermal noise in ngspice: the
+OTAs' degeneration strings and Rz (res_high_po_1p41, which wraps the
+kit's scalable res_high_po) and the bias resistor. The body of res_xhigh_po
+is a behavioural resistor and is silent, so the noise testbench adds the
+network's and the divider's body noise in the circuit, across each arm, as a
+plain resistor of the probed value with a VCCS of minus its conductance. Its
+post script splits ngspice's own device list into groups and fails the run if
+a res_high_po body is missing from that list, if a res_xhigh_po lies outside
+the arms that get the added noise, or if the in-circuit network or divider
+term is more than 5 % off the ideal-OTA estimate from the same probes.
+
+The table gives the noise testbench at each corner (transistors, OTA
+extracted, other blocks schematic). Before is the testbench that added the
+network and the divider by hand, whose transistor figure already held the
+OTAs' and the bias's resistors. It printed no white floor. The white floor is
+the input-referred density at 1 kHz, where the transistors' 1/f noise still
+adds 29 to 33 nV/rtHz (white_flicker_nv).
+
+.. list-table:: Input noise with and without the resistors' noise
+   :header-rows: 1
+
+   * - Corner
+     - Before, 0.1 to 10 Hz (uVrms)
+     - After, 0.1 to 10 Hz (uVrms)
+     - Transistors alone (uVrms)
+     - OTA resistors (uVrms)
+     - Network (uVrms)
+     - Divider (uVrms)
+     - White floor (nV/rtHz)
+     - White floor, transistors alone (nV/rtHz)
+     - OTA resistors at 1 kHz (nV/rtHz)
+     - Network at 1 kHz (nV/rtHz)
+   * - tt
+     - 1.382
+     - 1.382
+     - 1.288
+     - 0.095
+     - 0.491
+     - 0.012
+     - 168.1
+     - 55.4
+     - 30.3
+     - 155.7
+   * - ss_cold
+     - 1.313
+     - 1.313
+     - 1.224
+     - 0.090
+     - 0.464
+     - 0.011
+     - 158.1
+     - 50.5
+     - 28.6
+     - 147.0
+   * - ss_hot
+     - 1.493
+     - 1.493
+     - 1.360
+     - 0.112
+     - 0.606
+     - 0.015
+     - 206.4
+     - 66.6
+     - 35.6
+     - 192.1
+   * - ff_hot
+     - 1.453
+     - 1.453
+     - 1.352
+     - 0.100
+     - 0.521
+     - 0.013
+     - 179.5
+     - 61.6
+     - 31.9
+     - 165.5
+   * - ff_hot_low_supply
+     - 1.478
+     - 1.478
+     - 1.379
+     - 0.105
+     - 0.521
+     - 0.013
+     - 180.5
+     - 63.6
+     - 33.5
+     - 165.5
+
+The bias resistor adds under 0.03 nVrms and under 0.25 nV/rtHz at every
+corner. The headline figure does not move, because the OTAs' resistors were
+always in it and the network's in-circuit term equals the estimate by hand
+to 0.02 %. The white floor is set by the network (R2 and R3), about three
+times the transistors' share. The OTA resistors' 30 nV/rtHz at tt is
+21.4 nV/rtHz from each OTA, the degeneration strings' share of the OTA's
+own white floor (OTA design note, section Degeneration).

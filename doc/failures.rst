@@ -247,3 +247,37 @@ Second pole of the model's OTA
   faulted OTA (model testbench, five corners, OTA extracted). For OTA1 the
   figure lands at 5.2 to 6.9 MHz, because the zero cancels the true second pole,
   so it is an effective value.
+
+Kit resistor noise reported missing
+-----------------------------------
+
+- Symptom: the design review read 0 V/rtHz from a 16.25 kOhm
+  res_high_po_1p41 segment in .noise and concluded that the OTAs'
+  degeneration strings, Rz and the bias resistor were missing from the
+  channel's input noise, so that the white floor read 4 to 12 % low.
+- Cause: in this kit with ngspice 45, res_high_po_1p41 and its siblings wrap
+  the kit's scalable res_high_po, whose head and body are plain resistors. A
+  single 16.28 kOhm segment gives 16.43 nV/rtHz at tt, as a plain resistor of
+  the same value does, and ngspice's device list in the noise testbench holds
+  the head and body of every OTA segment and of the bias resistor. The only
+  segments that read 0 V/rtHz are the extracted OTA's dummies, which are tied
+  to vss at both ends. Only the body of res_xhigh_po is a behavioural resistor
+  and silent.
+- Fix: the noise testbench adds noise to the res_xhigh_po bodies alone, in the
+  circuit, and its post script fails the run if a res_high_po body is missing
+  from ngspice's list or a res_xhigh_po lies outside the arms that get the
+  added noise. The figure did not move (1.3821 uVrms at tt before and after,
+  noise testbench, OTA extracted).
+
+Probe values lost between analyses
+----------------------------------
+
+- Symptom: the first draft of the in-circuit noise printed empty figures and
+  "no such variable" errors after its .noise runs, and its loop that set the
+  added resistors failed.
+- Cause: a vector made with let belongs to the plot that is current, so the
+  probe values from the operating points were gone once .noise made its own
+  plots. A variable's name cannot be taken from another variable with $&
+  inside a foreach either.
+- Fix: the probe values are kept as control variables (set r1 = "$&r1") and
+  each added resistor is set on its own line.

@@ -69,6 +69,7 @@ make cmrange    # channel and gain over the input common-mode range, outside CI
 make crossings  # the crossings of the ranges, outside CI (both write doc/crossings.rst)
 make model      # the Verilog-A model compiled to build/models/tamgauge_channel.osdi
 make plots      # the datasheet's curves in doc/, outside CI
+make load-noise          # the OTA's degenerated load against the same nfets with the resistors shorted, outside CI (doc/ota.rst)
 make noise-record        # the model's 0.1 to 10 Hz noise record, outside CI (doc/noise_record.rst)
 make noise-record-fault  # the record with its source removed must fail
 tclsh scripts/datasheet.tcl   # the tables of doc/datasheet.rst and this file, from the last signoff runs
@@ -85,7 +86,7 @@ The project needs ngspice 45, OpenVAF, tclsh with tcllib, Magic, netgen, KLayout
 | crossings/ | the configuration of the crossings that scripts/crossings.tcl runs outside CI |
 | benches/ | ngspice testbenches, one a row group; the op testbench prints its margin table and scripts/op_margins.tcl reads it; benches/model/ holds the block testbenches of the model |
 | models/ | the Verilog-A model of the channel |
-| scripts/ | the network generator, the margin reader, the model testbench (model_bench.tcl with its measurements in model_fit.tcl), the noise record, the crossings runner and the datasheet's table writer |
+| scripts/ | the network generator, the margin reader, the noise testbench's device groups (noise_groups.tcl), the model testbench (model_bench.tcl with its measurements in model_fit.tcl), the noise record, the load-noise table, the crossings runner and the datasheet's table writer |
 | plots/ | the curve testbenches and plots/plots.tcl, which draws the datasheet's plots |
 | signoff/ | the channel's and the drawn OTA's configurations, the copies of the locked limits and the pending list |
 | tests/ | known-answer tests of the testbenches on ideal stand-in cells, of the model testbench's measurements and of the noise record's, and the planted faults |
