@@ -57,7 +57,7 @@ case noise_every_resistor noise {} {
     {vn_uvrms 0.189 0.198} {vn_transistors_uvrms 0 0.001}
     {vn_no_resistors_uvrms 0 0.001}
     {white_network_nv 55.5 58.5} {white_ota_resistors_nv 22.7 23.7}
-    {vn_white_nv 61 64} {high_po_resistors 2 2}
+    {vn_white_nv 61 64} {high_po_resistors 2 2} {xhigh_po_resistors 1 1}
 }
 # Twice the network and twice the OTA's resistor: both terms rise by sqrt(2).
 case noise_network_doubled noise {network_scale 2} {
@@ -66,8 +66,10 @@ case noise_network_doubled noise {network_scale 2} {
 case noise_ota_resistor_doubled noise {ota_resistor 32.255k} {
     {vn_ota_resistors_uvrms 0.1013 0.1053} {vn_network_uvrms 0.174 0.184}
 }
-# A silent body, an open arm and a run without its device plots must fail.
+# A silent body, a res_xhigh_po body that makes noise of its own (it would be
+# counted twice), an open arm and a run without its device plots must fail.
 case noise_silent_body noise {ota_resistor_noisy 0} {{fails}}
+case noise_body_counted_twice noise {xhigh_body_noisy 1} {{fails}}
 case noise_open_arm noise {network_r2 1e12} {{fails}}
 log_case noise_no_device_plots noise noise_no_device_plots.log {{fails}}
 

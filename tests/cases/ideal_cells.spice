@@ -3,7 +3,7 @@
 * transconductance) and a second pole at ota_pole2.
 .param ota_transconductance=1m ota_pole2=1e12 ota_output_resistance=100 core_resistance=2meg start_gate=1.8
 .param gain_arm=49 midrail_ratio=0.5 first_drain=1.5 second_drain=1.5
-.param network_scale=1 network_r2=100k ota_resistor=16k ota_resistor_noisy=1
+.param network_scale=1 network_r2=100k ota_resistor=16k ota_resistor_noisy=1 xhigh_body_noisy=0
 
 * KIT-SHAPED RESISTOR
 * Named as the kit's res_high_po is inside (a head and a body), so that the
@@ -12,6 +12,13 @@
 rhead r0 body 255
 rbody body r1 {ota_resistor} noisy={ota_resistor_noisy}
 .ends standin_res_high_po
+
+* As the kit's res_xhigh_po is inside: noisy heads and a silent body
+.subckt standin_res_xhigh_po r0 r1 sub value=1meg
+rend1 r0 t1 100
+rbody t1 t2 {value - 200} noisy={xhigh_body_noisy}
+rend2 t2 r1 100
+.ends standin_res_xhigh_po
 
 .subckt tamgauge_ota vdd vss inp inn out ibias
 * The ideal parts are silent. The kit-shaped resistor in series with inp
@@ -78,7 +85,7 @@ idiode 0 diode 1u
 * Silent, as the bodies of the kit's res_xhigh_po are
 .subckt tamgauge_gain_network v1 fb1 vmid fb2 out vss
 r1 vmid fb1 {4.9meg*network_scale} noisy=0
-r2 fb1 v1 {network_r2*network_scale} noisy=0
+xr2 fb1 v1 vss standin_res_xhigh_po value={network_r2*network_scale}
 r3 v1 fb2 {100k*network_scale} noisy=0
 r4 fb2 out {4.9e6*gain_arm/49*network_scale} noisy=0
 .ends tamgauge_gain_network
