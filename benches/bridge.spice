@@ -5,7 +5,7 @@
 * resistors because the bridge is the sensor's bench model, and the noise
 * deck switches their noise off with bridge_noisy=0.
 
-.param bridge_noisy=1 bridge_excitation=1.0
+.param bridge_noisy=1 bridge_excitation=1.0 adc_static_capacitance=10p
 
 vsupply vdd_source 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply vdd_source vdd 1
@@ -18,4 +18,5 @@ rbridge_top_n excite inn 5k noisy={bridge_noisy}
 rbridge_bottom_n inn bridge_bottom 5k noisy={bridge_noisy}
 
 * ADC sampling capacitor
-cadc out 0 10p
+* The sampling testbench switches the ADC's capacitor itself and sets this to 0.
+cadc out 0 {adc_static_capacitance}

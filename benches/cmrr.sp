@@ -21,7 +21,12 @@ tran 1u 4m 0 2u
 * a measure that finds no window keeps the sentinel
 let common = (v(inp) + v(inn))/2
 let differential = v(inp) - v(inn)
-foreach name out_mid v1_mid fb1_mid fb2_mid vmid_mid out_low common_low out_high common_high out_step differential_mid differential_step
+let error_ota1 = v(xchannel.fb1) - v(inn)
+let error_ota2 = v(xchannel.fb2) - v(inp)
+set windows = ( out_mid v1_mid fb1_mid fb2_mid vmid_mid out_low common_low out_high common_high out_step differential_mid differential_step )
+set windows = ( $windows vmid_low vmid_high error_ota1_low error_ota1_high error_ota2_low error_ota2_high )
+set windows = ( $windows v1_low v1_high fb1_low fb1_high fb2_low fb2_high )
+foreach name $windows
   let $name = 1e99
 end
 meas tran out_mid avg v(out) from=0.9m to=1m
@@ -32,11 +37,23 @@ meas tran vmid_mid avg v(vmid) from=0.9m to=1m
 meas tran differential_mid avg differential from=0.9m to=1m
 meas tran out_low avg v(out) from=1.9m to=2m
 meas tran common_low avg common from=1.9m to=2m
+meas tran vmid_low avg v(vmid) from=1.9m to=2m
+meas tran error_ota1_low avg error_ota1 from=1.9m to=2m
+meas tran error_ota2_low avg error_ota2 from=1.9m to=2m
+meas tran v1_low avg v(xchannel.v1) from=1.9m to=2m
+meas tran fb1_low avg v(xchannel.fb1) from=1.9m to=2m
+meas tran fb2_low avg v(xchannel.fb2) from=1.9m to=2m
 meas tran out_high avg v(out) from=2.9m to=3m
 meas tran common_high avg common from=2.9m to=3m
+meas tran vmid_high avg v(vmid) from=2.9m to=3m
+meas tran error_ota1_high avg error_ota1 from=2.9m to=3m
+meas tran error_ota2_high avg error_ota2 from=2.9m to=3m
+meas tran v1_high avg v(xchannel.v1) from=2.9m to=3m
+meas tran fb1_high avg v(xchannel.fb1) from=2.9m to=3m
+meas tran fb2_high avg v(xchannel.fb2) from=2.9m to=3m
 meas tran out_step avg v(out) from=3.9m to=4m
 meas tran differential_step avg differential from=3.9m to=4m
-foreach name out_mid v1_mid fb1_mid fb2_mid vmid_mid out_low common_low out_high common_high out_step differential_mid differential_step
+foreach name $windows
   if $name = 1e99
     echo "cmrr: window $name was not measured"
     quit 1
@@ -55,10 +72,35 @@ if abs(differential_gain) < 1
   quit 1
 end
 
+* SPLIT OF THE COMMON-MODE GAIN
+* With g = R4/R3, k = R2/R1 and each OTA's error at its inverting input,
+* out = (1 + g)(inp + error_ota2) - g (1 + k)(inn + error_ota1) + g k vmid,
+* so a common-mode step splits into the four terms below. g and k are
+* averaged over the two windows, and what the split leaves is printed too.
+let step = common_high - common_low
+let g_low = (out_low - fb2_low)/(fb2_low - v1_low)
+let g_high = (out_high - fb2_high)/(fb2_high - v1_high)
+let k_low = (v1_low - fb1_low)/(fb1_low - vmid_low)
+let k_high = (v1_high - fb1_high)/(fb1_high - vmid_high)
+let g = (g_low + g_high)/2
+let k = (k_low + k_high)/2
+let ratio_term = 1 - g*k
+let vmid_term = g*k*(vmid_high - vmid_low)/step
+let ota1_term = -g*(1 + k)*(error_ota1_high - error_ota1_low)/step
+let ota2_term = (1 + g)*(error_ota2_high - error_ota2_low)/step
+let term_sum = ratio_term + vmid_term + ota1_term + ota2_term
+let term_residual = common_gain - term_sum
+
 * The common-mode gain takes either sign over the mismatch samples.
 let cmrr = db(abs(differential_gain/common_gain))
 echo "cmrr_db = $&cmrr"
 echo "common_gain = $&common_gain"
 echo "ratio_error_pct = $&ratio_error"
+echo "ratio_term = $&ratio_term"
+echo "vmid_term = $&vmid_term"
+echo "ota1_term = $&ota1_term"
+echo "ota2_term = $&ota2_term"
+echo "term_sum = $&term_sum"
+echo "term_residual = $&term_residual"
 .endc
 .end

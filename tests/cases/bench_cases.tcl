@@ -52,9 +52,32 @@ case noise_network_by_hand noise {} {
     {vn_divider_uvrms 0.0118 0.0125} {vn_uvrms 0.247 0.261}
 }
 
-# e = -2.04 %, common-mode gain 0.0204 against 49: 67.6 dB
+# e = -2.04 %, common-mode gain 0.0204 against 49: 67.6 dB. The split gives
+# the ratio term -e, and OTA1's finite gain (1e5) adds g (1 + k) 1.02/1e5, or
+# 5.0e-4; vmid is stiff and OTA2's output hardly moves.
 case cmrr_ratio_error cmrr {gain_arm 48} {
     {ratio_error_pct -2.08 -2.00} {cmrr_db 67.3 67.9}
+    {ratio_term 0.0200 0.0208} {ota1_term 4.7e-4 5.3e-4} {vmid_term -1e-5 1e-5}
+    {ota2_term -1e-5 1e-5} {term_residual -2e-5 2e-5}
+}
+# 49 MOhm behind the buffer's loop gain of 1000 is 48.95 kOhm at vmid. The
+# common-mode step moves R1's current, so vmid moves by 48.95k/(4.9M + 48.95k)
+# of it, 0.00989, and the common-mode gain is that plus OTA1's 5.1e-4: 73.6 dB.
+case cmrr_vmid_term cmrr {midrail_output_resistance 49meg} {
+    {vmid_term 0.0095 0.0103} {ota1_term 4.8e-4 5.4e-4} {ratio_term -1e-5 1e-5}
+    {common_gain 0.0100 0.0108} {term_residual -2e-5 2e-5} {cmrr_db 73.3 73.9}
+}
+# A gain of 1e4 raises OTA1's term tenfold, to 5.1e-3: 79.8 dB.
+case cmrr_ota1_term cmrr {ota_transconductance 0.1m} {
+    {ota1_term 0.0049 0.0053} {ota2_term -1e-4 1e-4} {vmid_term -1e-5 1e-5}
+    {term_residual -5e-5 5e-5} {cmrr_db 79.5 80.1}
+}
+# Each OTA takes 1e-4 of its common mode as input error, which OTA1's term
+# carries as -50e-4 and OTA2's as +50e-4, so the two cancel to OTA1's
+# finite-gain share: -4.49e-3 and +5.0e-3.
+case cmrr_ota_common_error cmrr {ota_common_error 1e-4} {
+    {ota1_term -0.0047 -0.0043} {ota2_term 0.0048 0.0052} {common_gain 3e-4 7e-4}
+    {term_residual -2e-5 2e-5}
 }
 case cmrr_dead_channel cmrr {ota_transconductance 1e-12} {{fails}}
 
@@ -89,3 +112,28 @@ case op_dead_core op {core_resistance 1e15} {{fails}}
 # The margin table cut short, and a log with no table, must fail.
 log_case op_table_short op op_table_short.log {{fails}}
 log_case op_table_missing op op_table_missing.log {{fails}}
+
+# SAMPLING
+# With 100 kOhm behind each OTA's output, the reset capacitor (10.07 pF at tt)
+# pulls out onto vmid, and out recovers through 100 kOhm inside OTA2's loop
+# (GBW 300 kHz over a noise gain of 50). The loop's two poles are at 25.4 us
+# and 1.07 us, and the slow one carries 0.5 V times 1.07/25.4 = 22 mV of
+# overshoot, which is back within 0.25 mV after 25.4 us times ln(22/0.25),
+# about 114 us, at either polarity.
+case sampling_known_tail sampling {ota_output_resistance 100k} {
+    {acquisition_us 106 122} {acquisition_positive_us 106 122} {acquisition_negative_us 106 122}
+    {level_positive_mv 497 503} {level_negative_mv -503 -497} {kick_positive_mv 480 510}
+}
+# out must be pulled up after the positive closing and down after the
+# negative one. A 1 uA limit on either side slews that half and lengthens its
+# tail, so the worst must follow the limited polarity in both orders.
+case sampling_positive_slower sampling {ota_output_resistance 100k ota_source_limit 1u} {
+    {acquisition_us 125 400} {acquisition_positive_us 125 400} {acquisition_negative_us 106 122}
+}
+case sampling_negative_slower sampling {ota_output_resistance 100k ota_sink_limit 1u} {
+    {acquisition_us 125 400} {acquisition_positive_us 106 122} {acquisition_negative_us 125 400}
+}
+# A second pole at 1 kHz leaves OTA2's loop about 22 degrees of margin, so
+# out still rings by millivolts at the end of each window.
+case sampling_never_settles sampling {ota_pole2 1e3} {{fails}}
+case sampling_dead_channel sampling {ota_transconductance 1e-12} {{fails}}

@@ -1,18 +1,25 @@
 * Ideal stand-ins for the leaf cells, for known-answer tests of the
 * testbenches. The OTA has one pole at 3 Hz (GBW 300 kHz with the default
-* transconductance) and a second pole at ota_pole2.
+* transconductance) and a second pole at ota_pole2. ota_common_error adds
+* that share of the input common mode to the differential input, and the
+* output current can be limited apart in each direction, as a class-A output
+* stage is. The mid-rail buffer's output resistance is divided by its loop
+* gain of 1000.
 .param ota_transconductance=1m ota_pole2=1e12 ota_output_resistance=100 core_resistance=2meg start_gate=1.8
-.param gain_arm=49 midrail_ratio=0.5 first_drain=1.5 second_drain=1.5
+.param ota_source_limit=1 ota_sink_limit=1 ota_common_error=0
+.param gain_arm=49 midrail_ratio=0.5 midrail_output_resistance=100 first_drain=1.5 second_drain=1.5
 
 .subckt tamgauge_ota vdd vss inp inn out ibias
 gin 0 pole inp inn {ota_transconductance}
+gcommon_p 0 pole inp 0 {ota_transconductance*ota_common_error/2}
+gcommon_n 0 pole inn 0 {ota_transconductance*ota_common_error/2}
 rpole pole 0 100meg
 cpole pole 0 530.5p
 esecond second_in 0 pole 0 1
 rsecond second_in second 1k
 csecond second 0 {1/(2*3.14159265*1e3*ota_pole2)}
 eout drive 0 second 0 1
-rout drive out {ota_output_resistance}
+bout drive out i = min(max(v(drive, out)/ota_output_resistance, -ota_sink_limit), ota_source_limit)
 rbias vdd ibias 1meg
 
 * Two kit nfets with their gates at 1.0 V and their drains held by
@@ -55,7 +62,7 @@ gin 0 pole inp inn 1m
 rpole pole 0 1meg
 cpole pole 0 159.15p
 eout drive 0 pole 0 1
-rout drive out 100
+rout drive out {midrail_output_resistance}
 rdiode ibias vss 1meg
 xdiode diode diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 idiode 0 diode 1u
