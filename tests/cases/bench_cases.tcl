@@ -75,11 +75,12 @@ log_case noise_no_device_plots noise noise_no_device_plots.log {{fails}}
 
 # e = -2.04 %, common-mode gain 0.0204 against 49: 67.6 dB. The split gives
 # the ratio term -e, and OTA1's finite gain (1e5) adds g (1 + k) 1.02/1e5, or
-# 5.0e-4; vmid is stiff and OTA2's output hardly moves.
+# 5.0e-4; vmid is stiff. OTA2's error is -out/1e5, so its term is
+# -(1 + g) 0.0204/1e5 = -1.0e-5 with g = 48.
 case cmrr_ratio_error cmrr {gain_arm 48} {
     {ratio_error_pct -2.08 -2.00} {cmrr_db 67.3 67.9}
     {ratio_term 0.0200 0.0208} {ota1_term 4.7e-4 5.3e-4} {vmid_term -1e-5 1e-5}
-    {ota2_term -1e-5 1e-5} {term_residual -2e-5 2e-5}
+    {ota2_term -1.1e-5 -0.9e-5} {term_residual -2e-5 2e-5}
 }
 # 49 MOhm behind the buffer's loop gain of 1000 is 48.95 kOhm at vmid. The
 # common-mode step moves R1's current, so vmid moves by 48.95k/(4.9M + 48.95k)
@@ -88,8 +89,10 @@ case cmrr_vmid_term cmrr {midrail_output_resistance 49meg} {
     {vmid_term 0.0095 0.0103} {ota1_term 4.8e-4 5.4e-4} {ratio_term -1e-5 1e-5}
     {common_gain 0.0100 0.0108} {term_residual -2e-5 2e-5} {cmrr_db 73.3 73.9}
 }
-# A gain of 1e4 raises OTA1's term tenfold, to 5.1e-3: 79.8 dB.
-case cmrr_ota1_term cmrr {ota_transconductance 0.1m} {
+# A gain of 1e4 at the same GBW raises OTA1's term tenfold, to 5.1e-3:
+# 79.8 dB. (A lower transconductance would also cut the GBW, and the loops
+# would not settle within the windows.)
+case cmrr_ota1_term cmrr {ota_pole_resistance 10meg} {
     {ota1_term 0.0049 0.0053} {ota2_term -1e-4 1e-4} {vmid_term -1e-5 1e-5}
     {term_residual -5e-5 5e-5} {cmrr_db 79.5 80.1}
 }

@@ -1,12 +1,13 @@
 * Ideal stand-ins for the leaf cells, for known-answer tests of the
 * testbenches. The OTA has one pole at 3 Hz (GBW 300 kHz with the default
-* transconductance) and a second pole at ota_pole2. ota_common_error adds
+* transconductance and a DC gain of 1e5 with ota_pole_resistance) and a
+* second pole at ota_pole2. ota_common_error adds
 * that share of the input common mode to the differential input, and the
 * output current can be limited apart in each direction, as a class-A output
 * stage is. The mid-rail buffer's output resistance is divided by its loop
 * gain of 1000.
 .param ota_transconductance=1m ota_pole2=1e12 ota_output_resistance=100 core_resistance=2meg start_gate=1.8
-.param ota_source_limit=1 ota_sink_limit=1 ota_common_error=0
+.param ota_source_limit=1 ota_sink_limit=1 ota_common_error=0 ota_pole_resistance=100meg
 .param gain_arm=49 midrail_ratio=0.5 midrail_output_resistance=100 first_drain=1.5 second_drain=1.5
 .param network_scale=1 network_r2=100k ota_resistor=16k ota_resistor_noisy=1 xhigh_body_noisy=0
 
@@ -32,7 +33,7 @@ xrin inp inp_body vss standin_res_high_po
 gin 0 pole inp_body inn {ota_transconductance}
 gcommon_p 0 pole inp 0 {ota_transconductance*ota_common_error/2}
 gcommon_n 0 pole inn 0 {ota_transconductance*ota_common_error/2}
-rpole pole 0 100meg noisy=0
+rpole pole 0 {ota_pole_resistance} noisy=0
 cpole pole 0 530.5p
 esecond second_in 0 pole 0 1
 rsecond second_in second 1k noisy=0
