@@ -18,14 +18,20 @@ xdivider_probe probe_supply 0 probe_tap tamgauge_midrail_divider
 vprobe_supply probe_supply 0 dc 1
 vprobe_tap probe_tap 0 dc 0
 
+* The OTAs' well strings are read in the circuit, from the drop that a
+* current drawn out of each well adds. Only junction leakage flows there.
+iprobe_well1 xchannel.xota1.well 0 dc 0
+iprobe_well2 xchannel.xota2.well 0 dc 0
+
 * BODY NOISE OF RES_XHIGH_PO
 * The body of res_xhigh_po is a behavioural resistor, so ngspice leaves it
 * silent (its heads are plain and noisy). Each arm of the network and each
 * half of the divider gets a plain resistor of its probed value, which makes
 * the noise, and a VCCS of minus its conductance, so DC and AC are unchanged.
 * They reach the channel's inner nets by their flattened names
-* (xchannel.fb1). The model testbench drops every line that names rnoise_
-* or gcancel_.
+* (xchannel.fb1). The OTAs' well filters are res_xhigh_po too, and each
+* string gets the same from vdd to its well. The model testbench drops every
+* line that names rnoise_ or gcancel_.
 rnoise_r1 vmid xchannel.fb1 1g
 gcancel_r1 vmid xchannel.fb1 vmid xchannel.fb1 -1n
 rnoise_r2 xchannel.fb1 xchannel.v1 1g
@@ -38,6 +44,10 @@ rnoise_upper vdd xchannel.xmid.tap 1g
 gcancel_upper vdd xchannel.xmid.tap vdd xchannel.xmid.tap -1n
 rnoise_lower xchannel.xmid.tap 0 1g
 gcancel_lower xchannel.xmid.tap 0 xchannel.xmid.tap 0 -1n
+rnoise_well1 vdd xchannel.xota1.well 1g
+gcancel_well1 vdd xchannel.xota1.well vdd xchannel.xota1.well -1n
+rnoise_well2 vdd xchannel.xota2.well 1g
+gcancel_well2 vdd xchannel.xota2.well vdd xchannel.xota2.well -1n
 
 .control
 set num_threads=1
@@ -58,6 +68,10 @@ op
 let r1 = 0.1/abs(i(vprobe_fb1))
 let r4 = 0.1/abs(i(vprobe_fb2))
 let lower = 1/abs(i(vprobe_tap))
+let well1_rest = v(xchannel.xota1.well)
+let well2_rest = v(xchannel.xota2.well)
+set well1_rest = "$&well1_rest"
+set well2_rest = "$&well2_rest"
 set r1 = "$&r1"
 set r4 = "$&r4"
 set lower = "$&lower"
@@ -66,8 +80,19 @@ alter vprobe_vmid dc=0
 alter vprobe_out dc=0
 alter vprobe_tap dc=0
 
+* WELL STRINGS
+alter iprobe_well1 dc=1n
+alter iprobe_well2 dc=1n
+op
+let well1 = ($well1_rest - v(xchannel.xota1.well))/1n
+let well2 = ($well2_rest - v(xchannel.xota2.well))/1n
+set well1 = "$&well1"
+set well2 = "$&well2"
+alter iprobe_well1 dc=0
+alter iprobe_well2 dc=0
+
 * An open or shorted probe reads outside 1 kOhm to 10 GOhm.
-foreach name $r1 $r2 $r3 $r4 $upper $lower
+foreach name $r1 $r2 $r3 $r4 $upper $lower $well1 $well2
   if ($name < 1k) | ($name > 10g)
     echo "noise: a probe reads $name Ohm"
     quit 1
@@ -85,12 +110,16 @@ alter rnoise_r3 = $r3
 alter rnoise_r4 = $r4
 alter rnoise_upper = $upper
 alter rnoise_lower = $lower
+alter rnoise_well1 = $well1
+alter rnoise_well2 = $well2
 alter gcancel_r1 gain = -1/$r1
 alter gcancel_r2 gain = -1/$r2
 alter gcancel_r3 gain = -1/$r3
 alter gcancel_r4 gain = -1/$r4
 alter gcancel_upper gain = -1/$upper
 alter gcancel_lower gain = -1/$lower
+alter gcancel_well1 gain = -1/$well1
+alter gcancel_well2 gain = -1/$well2
 
 * BAND FROM 0.1 TO 10 HZ
 * The last argument of noise keeps each device's share, which the post
@@ -132,6 +161,8 @@ let r2_mohm = r2/1e6
 let r3_mohm = r3/1e6
 let r4_mohm = r4/1e6
 let divider_mohm = (upper + lower)/1e6
+let well1_mohm = $well1/1e6
+let well2_mohm = $well2/1e6
 echo "vn_uvrms = $&vn_uvrms"
 echo "vn_white_nv = $&white_nv"
 echo "vn_network_by_hand_uvrms = $&network_hand_uvrms"
@@ -142,5 +173,7 @@ echo "r2_mohm = $&r2_mohm"
 echo "r3_mohm = $&r3_mohm"
 echo "r4_mohm = $&r4_mohm"
 echo "divider_mohm = $&divider_mohm"
+echo "well1_mohm = $&well1_mohm"
+echo "well2_mohm = $&well2_mohm"
 .endc
 .end

@@ -6,18 +6,19 @@
 # group, pattern on the device name; the first match wins
 set groups {
     transistors {^m\.xchannel\.}
-    ota_resistors {^r\.xchannel\.xota[12]\.}
+    ota_resistors {^(r\.xchannel\.xota[12]\.|rnoise_well[12]$)}
     bias_resistors {^r\.xchannel\.xbias\.}
     network {^(r\.xchannel\.xnet\.|rnoise_r[1-4]$)}
     divider {^(r\.xchannel\.xmid\.|rnoise_(upper|lower)$)}
     other {.}
 }
 set resistor_groups {ota_resistors bias_resistors network divider}
-set added {rnoise_r1 rnoise_r2 rnoise_r3 rnoise_r4 rnoise_upper rnoise_lower}
+set added {rnoise_r1 rnoise_r2 rnoise_r3 rnoise_r4 rnoise_upper rnoise_lower rnoise_well1 rnoise_well2}
 
 # res_xhigh_po bodies are silent in the kit's model, and the testbench adds
-# their noise across these blocks' arms.
-set covered {^xchannel\.(xnet|xmid)\.}
+# their noise across these blocks' arms. In the OTAs they form the well
+# filter's string alone.
+set covered {^xchannel\.(xnet|xmid|xota[12])\.}
 
 proc fail {message} {
     puts stderr "noise_groups: $message"

@@ -57,7 +57,19 @@ case noise_every_resistor noise {} {
     {vn_uvrms 0.189 0.198} {vn_transistors_uvrms 0 0.001}
     {vn_no_resistors_uvrms 0 0.001}
     {white_network_nv 55.5 58.5} {white_ota_resistors_nv 22.7 23.7}
-    {vn_white_nv 61 64} {high_po_resistors 2 2} {xhigh_po_resistors 1 1}
+    {vn_white_nv 61 64} {high_po_resistors 2 2} {xhigh_po_resistors 3 3}
+}
+# Each stand-in well string (1 MOhm, 128.7 nV/rtHz) enters its OTA's input
+# at 0.01 by default, which the figures above carry as 1.8 nV/rtHz. At 0.1
+# the two wells give 18.2 nV/rtHz and the OTAs' resistors 29.5 nV/rtHz,
+# 92.8 nVrms. Four times the well's resistance doubles its term to 36.4 nV,
+# and the group rises to 43.2 nV/rtHz.
+case noise_well_string noise {ota_well_coupling 0.1} {
+    {white_ota_resistors_nv 28.8 30.2} {vn_ota_resistors_uvrms 0.0905 0.0951}
+    {vn_network_uvrms 0.174 0.184}
+}
+case noise_well_string_quadrupled noise {ota_well_coupling 0.1 ota_well_resistance 4meg} {
+    {white_ota_resistors_nv 42.2 44.2}
 }
 # Twice the network and twice the OTA's resistor: both terms rise by sqrt(2).
 case noise_network_doubled noise {network_scale 2} {

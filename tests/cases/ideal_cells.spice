@@ -10,6 +10,7 @@
 .param ota_source_limit=1 ota_sink_limit=1 ota_common_error=0 ota_pole_resistance=100meg
 .param gain_arm=49 midrail_ratio=0.5 midrail_output_resistance=100 first_drain=1.5 second_drain=1.5
 .param network_scale=1 network_r2=100k ota_resistor=16k ota_resistor_noisy=1 xhigh_body_noisy=0
+.param ota_well_resistance=1meg ota_well_coupling=0.01
 
 * KIT-SHAPED RESISTOR
 * Named as the kit's res_high_po is inside (a head and a body), so that the
@@ -31,6 +32,12 @@ rend2 t2 r1 100
 * carries no current, so its whole 4kTR lands at the input.
 xrin inp inp_body vss standin_res_high_po
 gin 0 pole inp_body inn {ota_transconductance}
+
+* The well filter's string, whose voltage enters as an input offset of
+* ota_well_coupling times the well's departure from vdd
+xrwell vdd well vss standin_res_xhigh_po value={ota_well_resistance}
+cwell well vss 1p
+gwell 0 pole well vdd {ota_transconductance*ota_well_coupling}
 gcommon_p 0 pole inp 0 {ota_transconductance*ota_common_error/2}
 gcommon_n 0 pole inn 0 {ota_transconductance*ota_common_error/2}
 rpole pole 0 {ota_pole_resistance} noisy=0
