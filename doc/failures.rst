@@ -281,3 +281,49 @@ Probe values lost between analyses
   inside a foreach either.
 - Fix: the probe values are kept as control variables (set r1 = "$&r1") and
   each added resistor is set on its own line.
+
+Well strings outside the noise testbench's arms
+-----------------------------------------------
+
+- Symptom: once the OTA's n-well took vdd through its RC filter, the noise
+  testbench stopped at tt with "xchannel.xota1.x0.x0 is a res_xhigh_po outside
+  the arms that the testbench gives noise" and printed no figure.
+- Cause: the filter's string is res_xhigh_po_0p35, whose body is silent, and
+  the testbench added body noise to the network and the divider alone. The
+  extracted OTA renumbers the string's devices, so they cannot be reached by
+  name.
+- Fix: the testbench reads each well string in the circuit, from the drop that
+  1 nA drawn out of the labelled well net adds (7.26 MOhm for each OTA at tt),
+  and places a plain noisy resistor of that value with its cancelling VCCS
+  from vdd to each well. The wells add 0.05 nVrms from 0.1 to 10 Hz and
+  2.8 nV/rtHz each at 1 kHz at the input (noise testbench, tt, OTA extracted),
+  because their noise reaches the pair as common mode.
+
+Known-answer cases of the common-mode split
+-------------------------------------------
+
+- Symptom: the stand-in case for OTA1's share of the common-mode gain read
+  61.2 dB against the 79.8 dB expected, with OTA2's share at 0.044, and the
+  ratio-error case put OTA2's share at -1.02e-5, just outside its window of
+  plus or minus 1e-5.
+- Cause: the first case cut the stand-in OTA's gain by cutting its
+  transconductance, which cut its GBW tenfold as well, so OTA2's loop (600 Hz
+  at a noise gain of 50) had not settled in the testbench's 1 ms windows. In
+  the second, OTA2's error is -out/A2, so its share is -(1 + g) 0.0204/1e5,
+  about -1.0e-5, and the window was drawn around zero.
+- Fix: the stand-in's DC gain is set by its pole resistance, so the first case
+  cuts the gain to 1e4 at the same GBW, and the second case expects -1.1e-5 to
+  -0.9e-5.
+
+Planted fault patches out of date
+---------------------------------
+
+- Symptom: the Miller-array fault no longer applied to the OTA's layout script
+  once the well filter's settings were added beside the capacitor's, and the
+  noise record's fault had not applied since the record script began to write
+  its files through one procedure.
+- Cause: both patches carried context lines that had changed.
+- Fix: both were typed out again against the present files and checked with
+  ``patch --dry-run``. In a copy with the Miller-array fault the layout builds
+  and the channel's bandwidth falls to 1.63 kHz (ac testbench, tt, OTA
+  extracted), so the row still catches it.
