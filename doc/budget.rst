@@ -2,14 +2,21 @@ Budgets
 =======
 
 The channel is budgeted for about 20 uA and for input-referred errors well
-inside the specification's limits. Block figures come from each block's own
-testbench, run on the schematic while the block was designed (these decks are
-not kept in the repository). Channel figures come from
+inside the specification's limits. Channel figures come from
 ``signoff run signoff/tamgauge.toml`` with both OTAs extracted and the other
-blocks as schematics, at tt unless stated.
+blocks as schematics, at tt unless stated. Figures marked as a block's own
+testbench were run on the schematic while the block was designed, and those
+decks are not kept in the repository.
 
 Current
 -------
+
+Every figure in this table comes from the currents testbench
+(``signoff sim signoff/tamgauge.toml currents --corner tt``), which wires the
+channel from its blocks with a 0 V source in each block's supply and fails
+when the blocks do not add up to the total within 1 %. The OTA's split
+follows from its sunk bias current and OTA1's driver current in the op
+testbench at tt.
 
 .. list-table::
    :header-rows: 1
@@ -18,32 +25,37 @@ Current
      - Budget (uA)
      - Now at tt (uA)
      - Where it goes
-   * - tamgauge_ota, each
+   * - tamgauge_ota, OTA1
      - 7.0
-     - 8.5 (ota_loop testbench, extracted)
-     - 0.5 bias diode, 3.1 tail, 5.2 second stage
+     - 8.87
+     - 0.50 bias diode, 3.11 tail, 5.26 second stage
+   * - tamgauge_ota, OTA2
+     - 7.0
+     - 8.84
+     - 0.53 bias diode, the rest tail and second stage
    * - tamgauge_midrail
      - 3.0
-     - 2.75
-     - 0.5 diode, 2.0 tail, 0.2 divider, the rest the load in R1
+     - 2.18
+     - 1.98 diode and tail, 0.20 divider (1.8 V over its 9.0 MOhm)
    * - tamgauge_bias
      - 2.0
-     - 1.50
+     - 1.49
      - two core branches of 0.5 uA and the 0.5 uA sourcing leg
    * - tamgauge_gain_network
      - 1.0
-     - under 0.1
-     - (vmid - v1)/(R1 + R2) and the signal current in R3 and R4
-   * - channel, supply testbench
+     - 0.008
+     - (vmid - v1)/(R1 + R2), drawn through the buffer and counted there
+   * - channel
      - 20.0 (limit 40)
-     - 21.4
-     - settled average from vdd after the ramp
+     - 21.38
+     - the sum of the blocks, equal to the supply testbench's 21.4
 
-The OTAs run 1.5 uA over their budget each, all in the second stage, which
-raises gm6 for OTA1's DC gain. The sinking legs of the bias block are counted
-in the OTAs. The reference is
-PTAT over res_high_po, 0.36 uA at ss_cold and 0.72 uA at ff_hot (bias
-testbench), so every block's current follows it over corners.
+The OTAs run about 1.9 uA over their budget each, nearly all in the second
+stage, which raises gm6 for OTA1's DC gain. The sinking legs of the bias
+block are counted in the OTAs. The reference is PTAT over res_high_po, so
+every block's current follows it over corners. The total is 15.26 uA at
+ss_cold (0.36 uA into OTA1's bias pin) and 31.12 uA at ff_hot (0.73 uA),
+from the same testbench at those corners.
 
 Error budget
 ------------

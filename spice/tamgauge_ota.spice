@@ -84,11 +84,11 @@ xr4d src4_3 vss vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=69.5
 * SECOND STAGE
 * The driver sits in moderate inversion for gm6, since OTA1's second stage
 * gains only gm6 times R3. Its current density is about 12 times the load's,
-* which lifts its Vgs at 5 uA by about the 0.10 V drop of the degeneration, so
+* which lifts its Vgs at 5.26 uA by about the 0.10 V drop of the degeneration, so
 * first stays within about 11 mV of mirror at every corner. Wider (40/4) gives
 * 0.6 dB more but first falls 35 mV below mirror and the offset reaches 0.15 mV.
-xm6 out first vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm6 near 97 uS at 5.4 uA (tt), Vgs tracks the degenerated mirror
-xm7a out ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load unit, 5.0 uA in ten for gm6, same unit as xmb
+xm6 out first vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm6 near 97 uS at 5.26 uA (OTA1, tt), Vgs tracks the degenerated mirror
+xm7a out ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load unit, ten of them for gm6, same unit as xmb
 xm7b out ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load unit
 xm7c out ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load unit
 xm7d out ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load unit
