@@ -85,8 +85,8 @@ one sigma from mismatch, and gain error is against 50.
      - 0.49 (first cut, OTA testbench, 10 seeds)
      - 0.25
    * - gain network
-     - 0.5
-     - 0.49 (noise testbench, tt, in the circuit)
+     - 0.75
+     - 0.57 (noise testbench, tt, in the circuit)
      - 0.02
      - e sigma 0.117 % (cmrr testbench, tt, 30 samples, OTA extracted)
      - 0.1
@@ -103,8 +103,8 @@ one sigma from mismatch, and gain error is against 50.
      - 0
      - 0
    * - channel, sign-off testbenches
-     - 2.2 (limit 5)
-     - 1.38 (noise), 1.49 at ss_hot
+     - 2.3 (limit 5)
+     - 1.41 (noise), 1.53 at ss_hot
      - 1.0 (limit 1.5)
      - 0.60 (offset, 30 samples), 0.61 at ss_cold
      - -0.12 (gain), -0.20 at ff_hot_low_supply
@@ -115,9 +115,10 @@ uVrms from the rest (OTA testbench, tt, first cut with gm R = 3.8; the load's
 share rises with the present gm R of 2.4).
 
 The network's noise allowance was raised from 0.2 to 0.5 uVrms when R2 and R3
-went up for CMRR. Its term is about R2 + R3 of input-referred noise resistance
-(1 MOhm and 0.5 MOhm), and it reaches 0.61 uVrms at ss_hot (noise testbench,
-schematic). The sum stays at 2.2 uVrms.
+went up for CMRR, and to 0.75 uVrms when R3 went up to equal R2 (1 MOhm) for
+the supply rejection. Its term is about R2 + R3 of input-referred noise
+resistance, and it reaches 0.70 uVrms at ss_hot (noise testbench, OTA
+extracted). The sum rises to 2.3 uVrms, well inside the limit of 5 uVrms.
 
 The ratio error e follows from the body area of each arm. R1 and R2 each hold
 49 units of 1 MOhm (0.69 by 317 um, 10,700 um2 per arm, 0.045 % sigma), and R3
@@ -146,13 +147,17 @@ the arms that get the added noise, or if the in-circuit network or divider
 term is more than 5 % off the ideal-OTA estimate from the same probes.
 
 The table gives the noise testbench at each corner (transistors, OTA
-extracted, other blocks schematic). Before is the testbench that added the
-network and the divider by hand, whose transistor figure already held the
-OTAs' and the bias's resistors. It printed no white floor. The white floor is
-the input-referred density at 1 kHz, where the transistors' 1/f noise still
-adds 29 to 33 nV/rtHz (white_flicker_nv).
+extracted, other blocks schematic, ``signoff sim signoff/tamgauge.toml noise
+--corner C``). Before is the testbench that added the network and the divider
+by hand, on the network with R3 = 0.5 MOhm, from the last full sign-off run
+before these changes. It printed no white floor. After is the present
+testbench on the present circuit, where R3 equals R2 at 1 MOhm for the supply
+rejection, so the network's term rose from 0.491 to 0.567 uVrms at tt and its
+white term from 155.7 to 179.7 nV/rtHz. The white floor is the
+input-referred density at 1 kHz, where the transistors' 1/f noise still adds
+29 to 33 nV/rtHz (white_flicker_nv).
 
-.. list-table:: Input noise with and without the resistors' noise
+.. list-table:: Input noise with every resistor's noise
    :header-rows: 1
 
    * - Corner
@@ -168,64 +173,66 @@ adds 29 to 33 nV/rtHz (white_flicker_nv).
      - Network at 1 kHz (nV/rtHz)
    * - tt
      - 1.382
-     - 1.382
+     - 1.411
      - 1.288
      - 0.095
-     - 0.491
+     - 0.567
      - 0.012
-     - 168.1
+     - 190.6
      - 55.4
-     - 30.3
-     - 155.7
+     - 30.5
+     - 179.7
    * - ss_cold
      - 1.313
-     - 1.313
+     - 1.340
      - 1.224
      - 0.090
-     - 0.464
+     - 0.536
      - 0.011
-     - 158.1
+     - 179.3
      - 50.5
-     - 28.6
-     - 147.0
+     - 28.9
+     - 169.6
    * - ss_hot
      - 1.493
-     - 1.493
+     - 1.534
      - 1.360
      - 0.112
-     - 0.606
+     - 0.700
      - 0.015
-     - 206.4
+     - 234.3
      - 66.6
-     - 35.6
-     - 192.1
+     - 36.0
+     - 221.7
    * - ff_hot
      - 1.453
-     - 1.453
-     - 1.352
+     - 1.484
+     - 1.353
      - 0.100
-     - 0.521
+     - 0.602
      - 0.013
-     - 179.5
+     - 203.3
      - 61.6
-     - 31.9
-     - 165.5
+     - 32.1
+     - 191.1
    * - ff_hot_low_supply
      - 1.478
-     - 1.478
+     - 1.508
      - 1.379
-     - 0.105
-     - 0.521
+     - 0.106
+     - 0.602
      - 0.013
-     - 180.5
+     - 204.2
      - 63.6
-     - 33.5
-     - 165.5
+     - 33.7
+     - 191.0
 
 The bias resistor adds under 0.03 nVrms and under 0.25 nV/rtHz at every
-corner. The headline figure does not move, because the OTAs' resistors were
-always in it and the network's in-circuit term equals the estimate by hand
-to 0.02 %. The white floor is set by the network (R2 and R3), about three
+corner. The testbench alone does not move the headline figure, because the OTAs'
+resistors were always in it and the network's in-circuit term equals the
+estimate by hand to 0.02 %. The OTA resistors' group includes the two well
+filters' strings, which add 0.05 nVrms in the band and 2.8 nV/rtHz each at
+1 kHz. The white floor is set by the network (R2 and R3), about three
 times the transistors' share. The OTA resistors' 30 nV/rtHz at tt is
 21.4 nV/rtHz from each OTA, the degeneration strings' share of the OTA's
 own white floor (OTA design note, section Degeneration).
