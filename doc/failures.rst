@@ -281,3 +281,134 @@ Probe values lost between analyses
   inside a foreach either.
 - Fix: the probe values are kept as control variables (set r1 = "$&r1") and
   each added resistor is set on its own line.
+
+Supply rejection at 100 kHz
+---------------------------
+
+- Symptom: psrr_100khz read 5.5 to 8.5 dB at the five corners, against
+  20 dB (psrr testbench, OTA extracted, design with the pair's n-well on vdd).
+- Cause: each pair's n-well carried the whole ripple into fb1 and fb2
+  through the pair's gate-to-body capacitance, about 1.3 pF a side, and at
+  100 kHz neither loop has the gain to correct it.
+- Fix: the n-well takes vdd through an RC filter (7.3 MOhm of
+  res_xhigh_po_0p35 and 3.6 pF of MIM, a pole near 6 kHz), R3 was made equal
+  to R2 so that the two wells' currents cancel at out, and xcbal balances
+  R2 Cf across R1. psrr_100khz then read 20.0 to 21.2 dB, but psrr_1khz fell
+  to 51.7 dB at ss_cold and 52.0 dB at ss_hot, and psrr_100hz to 74.1 dB at
+  ss_cold (the next two entries).
+
+Supply rejection at 1 kHz, balance capacitor alone (attempt 1)
+--------------------------------------------------------------
+
+- Symptom: psrr_1khz 51.7 dB at ss_cold and 52.0 dB at ss_hot, against
+  54 dB, with the vmid path 1.1 to 1.3 dB below 100 BW/f at every corner
+  (psrr, psrr_split and ac testbenches, OTA extracted).
+- Tried: xcbal from 14.6 to 15.5 um a side, which adds 1.8 us of lead to
+  R1 C1 at tt, so that the vmid path reaches 100 BW/f. It comes within 0.15
+  to 0.25 dB of it (55.3 dB at 1 kHz at ss_cold, where the floor is
+  55.5 dB), but the row still fails:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - psrr_100hz (dB)
+       - psrr_1khz (dB)
+       - psrr_100khz (dB)
+       - vmid path at 1 kHz (dB)
+     * - tt
+       - 77.24
+       - 55.21
+       - 21.08
+       - 57.38
+     * - ss_cold
+       - 75.13
+       - 52.34
+       - 21.18
+       - 55.30
+     * - ss_hot
+       - 75.25
+       - 52.68
+       - 20.01
+       - 55.40
+     * - ff_hot
+       - 79.58
+       - 58.23
+       - 21.03
+       - 59.70
+     * - ff_hot_low_supply
+       - 78.97
+       - 57.60
+       - 20.37
+       - 59.09
+
+- Cause: Cf lies across R2 and nothing across R3, so Z2 lags Z3 by
+  atan(2 pi f R2 Cf), 6.0 degrees at 1 kHz at ss_cold. The two wells' terms,
+  40.2 dB each there, stand 173.8 degrees apart instead of 180 and leave a
+  residual near 59.5 dB that adds to the vmid term.
+- Fix: none on its own. It is kept as part of attempt 2.
+
+Supply rejection at 1 kHz, symmetric output arm (attempt 2)
+-----------------------------------------------------------
+
+- Tried: a copy of Cf across R3 (C3, 80.5 um square) and a capacitor of 1/49
+  of its area across R4 (C4, 11.5 um square), with xcbal at 15.5 um from
+  attempt 1. Z3 then equals Z2 at every frequency, and R4 C4 = R3 C3 keeps
+  OTA2's gain from v1 at R4/R3.
+- Result: every PSRR row is met at every corner. The wells' terms stand
+  179.8 to 179.9 degrees apart at 1 kHz, and the vmid path sits 0.02 to
+  0.19 dB above 100 BW/f (psrr, psrr_split and ac testbenches, OTA
+  extracted):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - psrr_100hz (dB)
+       - psrr_1khz (dB)
+       - psrr_100khz (dB)
+       - vmid path at 1 kHz (dB)
+     * - tt
+       - 77.13
+       - 57.11
+       - 24.56
+       - 57.25
+     * - ss_cold
+       - 74.95
+       - 54.92
+       - 24.56
+       - 55.10
+     * - ss_hot
+       - 75.07
+       - 55.04
+       - 24.37
+       - 55.19
+     * - ff_hot
+       - 79.54
+       - 59.52
+       - 24.59
+       - 59.65
+     * - ff_hot_low_supply
+       - 78.93
+       - 58.91
+       - 24.06
+       - 59.04
+
+- Cost: 13.2 pF more MIM in the network, a bandwidth 4.0 to 5.4 % lower
+  (5.67 kHz at ss_cold), and OTA1's phase margin 1.2 to 1.7 degrees lower
+  (71.2 degrees at ff_hot_low_supply, loop and ac testbenches). The margin
+  left on psrr_1khz is 0.92 dB at ss_cold. The analysis is in the
+  engineering note "Supply rejection".
+
+Model fit with capacitors across the arms
+-----------------------------------------
+
+- Symptom: the model testbench stops at tt with "network: c1 =
+  -1.594e-12 is not positive" once xcbal is in the network, so the four
+  model rows are not measured (model testbench, tt, OTA extracted).
+- Cause: the fit reads each arm's body capacitance from the admittance
+  across the arm and knows a lumped capacitor across R2 (Cf) only. The
+  capacitor across R1 comes out as a negative body, and C3 and C4 across R3
+  and R4 read the same way.
+- Fix: none yet. The model and its fit need a capacitor across R1, R3 and
+  R4, taken apart from each arm's body.

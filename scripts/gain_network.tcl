@@ -11,8 +11,12 @@ set output_width 0.35
 set output_length 135.6
 set output_ohms "1 MOhm"
 
-# BALANCE CAPACITOR
-set balance_side 14.6
+# CAPACITORS
+# C3 is a copy of Cf and C4 has 1/49 of its area, so that Z3 = Z2 and
+# R4 C4 = R3 C3.
+set feedforward_side 80.5
+set output_side [expr {$feedforward_side/7}]
+set balance_side 15.5
 
 # ARRAYS
 # R1 and R4 are one string of series_units. R2 and R3 are strings of
@@ -42,8 +46,8 @@ puts $out ".subckt tamgauge_gain_network v1 fb1 vmid fb2 out vss"
 puts $out ""
 puts $out "* R1 and R2 use a $feedback_ohms unit (w = $feedback_width um, l = $feedback_length um), R3 and R4 a"
 puts $out "* $output_ohms unit (w = $output_width um, l = $output_length um). A high R1 keeps the buffer's output"
-puts $out "* resistance out of the common-mode gain. R2 = R3 cancels the currents that the OTAs' wells"
-puts $out "* inject into fb1 and fb2. R4's body RC stays near 12 us for OTA2's margin."
+puts $out "* resistance out of the common-mode gain. Z2 = Z3 (R2 = R3, C3 = Cf) cancels the currents that"
+puts $out "* the OTAs' wells inject into fb1 and fb2. R4's body RC stays near 12 us for OTA2's margin."
 puts $out ""
 puts $out "* R1, vmid to fb1"
 series $out r1 vmid fb1 $series_units $feedback_width $feedback_length "unit of R1, 49 in series"
@@ -60,12 +64,22 @@ puts $out ""
 puts $out "* FEED-FORWARD CAPACITOR"
 puts $out "* Cf must stay at least three times the capacitance on fb1 (1.9 to 2.0 pF of"
 puts $out "* OTA1's pair, about 0.1 pF of the arms), whatever R2 is."
-puts $out "xcf fb1 v1 sky130_fd_pr__cap_mim_m3_1 w=80.5 l=80.5 \$ 13 pF, zero near 12 kHz with R2"
+puts $out "xcf fb1 v1 sky130_fd_pr__cap_mim_m3_1 w=$feedforward_side l=$feedforward_side \$ 13 pF, zero near 12 kHz with R2"
+puts $out ""
+puts $out "* OUTPUT ARM CAPACITORS"
+puts $out "* The wells inject equal currents into fb1 and fb2. They cancel at out only"
+puts $out "* while Z3 equals Z2, so R3 carries a copy of Cf. C4 keeps R4 C4 = R3 C3, so"
+puts $out "* OTA2's gain from v1 stays R4/R3 at every frequency. Each bottom plate sits"
+puts $out "* on an OTA's output rather than on fb2."
+puts $out "xc3 fb2 v1 sky130_fd_pr__cap_mim_m3_1 w=$feedforward_side l=$feedforward_side \$ copy of Cf"
+puts $out "xc4 fb2 out sky130_fd_pr__cap_mim_m3_1 w=$output_side l=$output_side \$ 0.26 pF, 1/49 of C3's area"
 puts $out ""
 puts $out "* BALANCE CAPACITOR"
-puts $out "* Z1 must follow Z2 above DC, so R1 C1 equals R2 Cf plus R1's own body lag."
+puts $out "* Z1 must follow Z2 above DC, so R1 C1 equals R2 Cf plus R1's own body lag,"
+puts $out "* with a lead that makes up the lag of OTA2's loop beyond the channel's"
+puts $out "* -3 dB bandwidth. The vmid path then reaches 100 BW/f at every corner."
 puts $out "* The bottom plate sits on vmid, which the buffer drives."
-puts $out "xcbal fb1 vmid sky130_fd_pr__cap_mim_m3_1 w=$balance_side l=$balance_side \$ R1 C1 near 22 us, the 13 us of R2 Cf and about 9 us of R1's body"
+puts $out "xcbal fb1 vmid sky130_fd_pr__cap_mim_m3_1 w=$balance_side l=$balance_side \$ R1 C1 = 23.5 us at tt: 13 us of R2 Cf, 8.7 us of R1's body and 1.8 us of lead"
 puts $out ""
 puts $out "* WIRE LOAD ESTIMATES"
 puts $out "cwire_fb1 fb1 vss 20f"
