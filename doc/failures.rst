@@ -450,11 +450,45 @@ Model fit with capacitors across the arms
 -----------------------------------------
 
 - Symptom: the model testbench stops at tt with "network: c1 =
-  -1.594e-12 is not positive" once xcbal is in the network, so the four
-  model rows are not measured (model testbench, tt, OTA extracted).
+  -1.594e-12 is not positive" once xcbal is in the network (-1.929e-12 with
+  C3 and C4 as well), so the four model rows are not measured (model
+  testbench, tt, OTA extracted).
 - Cause: the fit reads each arm's body capacitance from the admittance
   across the arm and knows a lumped capacitor across R2 (Cf) only. The
   capacitor across R1 comes out as a negative body, and C3 and C4 across R3
-  and R4 read the same way.
-- Fix: none yet. The model and its fit need a capacitor across R1, R3 and
-  R4, taken apart from each arm's body.
+  and R4 read the same way. Behind it, the model's copy of the noise
+  testbench still probed the OTAs' wells, which the model does not have, and
+  stopped with "noise: a probe reads 1E+15 Ohm".
+- Fix: the network testbench drives the network's vss pin as a port of its
+  own. The current into vss gives half of each body at its two ends, with the
+  wire loads on fb1 and fb2 counted in R2's and R3's bodies, and each
+  capacitor across an arm is its body's share of the admittance across less
+  the value measured. The model holds a capacitor across R1, R3 and R4 beside
+  Cf, and its copy of the noise testbench drops the well probes (the wells
+  add below 0.1 nVrms). The four model rows are met again at the three
+  corners we ran (model testbench, OTA extracted, other blocks schematic).
+  ss_hot and ff_hot_low_supply wait for the next full run.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Row
+       - tt
+       - ss_cold
+       - ff_hot
+     * - model_bandwidth (%)
+       - 1.089
+       - 0.3655
+       - 2.264
+     * - model_own_bandwidth (kHz)
+       - 7.299
+       - 5.695
+       - 9.607
+     * - model_noise (%)
+       - 0.2495
+       - 0.2643
+       - 0.2972
+     * - model_gain (%)
+       - 0.02743
+       - 0.03164
+       - 0.02643

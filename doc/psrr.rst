@@ -558,10 +558,10 @@ The network gains 13.2 pF of MIM, about 6,640 um2 with the larger xcbal.
 It is not drawn yet, so this lands in its floorplan. Nothing in the OTA
 changed.
 
-The model testbench has stopped since the first xcbal, because its network
-fit has no capacitor across R1, R3 or R4 (Failures, "Model fit with
-capacitors across the arms"). C3 and C4 add to that and the model rows stay
-unmeasured.
+The model testbench stopped with the first xcbal, because its network fit
+had no capacitor across R1, R3 or R4. The model and its fit now hold a
+capacitor across every arm, and the model rows are met again (Failures,
+"Model fit with capacitors across the arms").
 
 Mismatch was not simulated for these rows. The wells' terms are near 40 dB
 at 1 kHz, so a 1 % difference between the two wells' currents would leave a

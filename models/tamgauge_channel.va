@@ -52,7 +52,10 @@ module tamgauge_channel_model(vdd, vss, inp, inn, out, vmid);
     parameter real c2 = 1e-12 from [0:inf);
     parameter real c3 = 0.5e-12 from [0:inf);
     parameter real c4 = 0.5e-12 from [0:inf);
+    parameter real c_across1 = 0 from [0:inf);       // lumped, across each arm
     parameter real cf = 13e-12 from [0:inf);
+    parameter real c_across3 = 0 from [0:inf);
+    parameter real c_across4 = 0 from [0:inf);
     parameter real c_fb1 = 3e-12 from [0:inf);
     parameter real c_fb2 = 3e-12 from [0:inf);
     parameter real network_noise = 1 from [0:1];     // 0 leaves the resistors silent
@@ -102,7 +105,10 @@ module tamgauge_channel_model(vdd, vss, inp, inn, out, vmid);
         `ARM(fb1, v1, arm2, r2, c2, "r2")
         `ARM(v1, fb2, arm3, r3, c3, "r3")
         `ARM(fb2, out, arm4, r4, c4, "r4")
+        I(vmid, fb1) <+ c_across1*ddt(V(vmid, fb1));
         I(fb1, v1) <+ cf*ddt(V(fb1, v1));
+        I(v1, fb2) <+ c_across3*ddt(V(v1, fb2));
+        I(fb2, out) <+ c_across4*ddt(V(fb2, out));
         I(fb1, vss) <+ c_fb1*ddt(V(fb1, vss));
         I(fb2, vss) <+ c_fb2*ddt(V(fb2, vss));
 

@@ -223,8 +223,8 @@ append agreement \n
 
 set parameters "\n.. list-table::\n   :header-rows: 1\n\n"
 append parameters [model_table \
-    {a0_ota1_db gbw_ota1_khz pole2_ota1_khz a0_ota2_db gbw_ota2_khz pole2_ota2_khz white_ota1_nv corner_ota1_hz exponent_ota1 white_ota2_nv corner_ota2_hz exponent_ota2 r1_mohm r2_mohm r3_mohm r4_mohm c1_pf c2_pf c3_pf c4_pf cf_pf c_fb1_pf c_fb2_pf c_input_pf mid_ratio r_mid_kohm} \
-    {"OTA1 A0 (dB)" "OTA1 GBW (kHz)" "OTA1 second pole (kHz)" "OTA2 A0 (dB)" "OTA2 GBW (kHz)" "OTA2 second pole (kHz)" "OTA1 white noise (nV/rtHz)" "OTA1 1/f corner (Hz)" "OTA1 1/f exponent" "OTA2 white noise (nV/rtHz)" "OTA2 1/f corner (Hz)" "OTA2 1/f exponent" "R1 (MOhm)" "R2 (MOhm)" "R3 (MOhm)" "R4 (MOhm)" "R1 body (pF)" "R2 body (pF)" "R3 body (pF)" "R4 body (pF)" "Cf (pF)" "fb1 to vss (pF)" "fb2 to vss (pF)" "OTA input (pF)" "vmid / vdd" "buffer output (kOhm)"}]
+    {a0_ota1_db gbw_ota1_khz pole2_ota1_khz a0_ota2_db gbw_ota2_khz pole2_ota2_khz white_ota1_nv corner_ota1_hz exponent_ota1 white_ota2_nv corner_ota2_hz exponent_ota2 r1_mohm r2_mohm r3_mohm r4_mohm c1_pf c2_pf c3_pf c4_pf c_across1_pf cf_pf c_across3_pf c_across4_pf c_fb1_pf c_fb2_pf c_input_pf mid_ratio r_mid_kohm} \
+    {"OTA1 A0 (dB)" "OTA1 GBW (kHz)" "OTA1 second pole (kHz)" "OTA2 A0 (dB)" "OTA2 GBW (kHz)" "OTA2 second pole (kHz)" "OTA1 white noise (nV/rtHz)" "OTA1 1/f corner (Hz)" "OTA1 1/f exponent" "OTA2 white noise (nV/rtHz)" "OTA2 1/f corner (Hz)" "OTA2 1/f exponent" "R1 (MOhm)" "R2 (MOhm)" "R3 (MOhm)" "R4 (MOhm)" "R1 body (pF)" "R2 body (pF)" "R3 body (pF)" "R4 body (pF)" "Capacitor across R1 (pF)" "Cf (pF)" "Capacitor across R3 (pF)" "Capacitor across R4 (pF)" "fb1 to vss (pF)" "fb2 to vss (pF)" "OTA input (pF)" "vmid / vdd" "buffer output (kOhm)"}]
 append parameters \n
 
 replace_section doc/datasheet.rst ".. rows" $rows

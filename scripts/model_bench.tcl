@@ -61,25 +61,26 @@ if {[catch {
     set c_input [model_fit::input_capacitance [table input_admittance.dat 3]]
 
     simulate network benches/model/network.sp [list ".param c_input=$c_input"]
+    set ports {vfirst vfeedback1 vmid vfeedback2 vout vsubstrate}
     set matrix {}
-    foreach port {vfirst vfeedback1 vmid vfeedback2 vout} {
-        set row [lindex [table network_$port.dat 15] 0]
+    foreach port $ports {
+        set row [lindex [table network_$port.dat 18] 0]
         set column {}
-        foreach k {0 1 2 3 4} {
+        foreach k {0 1 2 3 4 5} {
             lappend column [lrange $row [expr {3*$k + 1}] [expr {3*$k + 2}]]
         }
         lappend matrix $column
     }
     # Each file is one driven port, so the rows above are columns of Y.
     set admittance {}
-    foreach i {0 1 2 3 4} {
+    foreach i {0 1 2 3 4 5} {
         set row {}
-        foreach j {0 1 2 3 4} {
+        foreach j {0 1 2 3 4 5} {
             lappend row [lindex $matrix $j $i]
         }
         lappend admittance $row
     }
-    set network [model_fit::network [lindex [table network_vout.dat 15] 0 0] $admittance]
+    set network [model_fit::network [lindex [table network_vout.dat 18] 0 0] $admittance]
 
     foreach ota {ota1 ota2} {
         file mkdir [file join $run $ota]
@@ -100,7 +101,7 @@ if {[catch {
             pole2_$ota [dict get $fit($ota) pole2] white_$ota [dict get $noise($ota) white] \
             corner_$ota [dict get $noise($ota) corner] exponent_$ota [dict get $noise($ota) exponent]
     }
-    foreach name {r1 r2 r3 r4 c1 c2 c3 c4 cf c_fb1 c_fb2} {
+    foreach name {r1 r2 r3 r4 c1 c2 c3 c4 c_across1 cf c_across3 c_across4 c_fb1 c_fb2} {
         lappend parameters $name [dict get $network $name]
     }
     lappend parameters mid_ratio $mid_ratio r_mid $r_mid white_mid $white_mid
@@ -121,6 +122,9 @@ if {[catch {
     # own, and its channel has no inner nets to add it across, so the model's
     # copy of the testbench drops the added resistors (every line that names
     # rnoise_ or gcancel_) and the two are compared on the whole figure.
+    # The model has no OTA wells either, so every line that probes them goes
+    # too and the probe check loses their two values. The wells add under
+    # 0.1 nVrms at the input, which the model leaves out.
     set osdi [list .control "pre_osdi [file join $run tamgauge_channel.osdi]" .endc]
     foreach bench {ac noise gain} {
         set transistors($bench) [simulate transistors_$bench benches/$bench.sp]
@@ -133,7 +137,9 @@ if {[catch {
         if {$bench eq "noise"} {
             set kept {}
             foreach line [split $text \n] {
-                if {![regexp {rnoise_|gcancel_} $line]} {
+                if {[regexp {^\s*foreach } $line]} {
+                    lappend kept [regsub -all {\s+\$well[0-9]+} $line ""]
+                } elseif {![regexp {rnoise_|gcancel_|well} $line]} {
                     lappend kept $line
                 }
             }
@@ -186,7 +192,7 @@ if {[catch {
     foreach name {r1 r2 r3 r4} {
         report ${name}_mohm [expr {[dict get $network $name]/1e6}]
     }
-    foreach name {c1 c2 c3 c4 cf c_fb1 c_fb2} {
+    foreach name {c1 c2 c3 c4 c_across1 cf c_across3 c_across4 c_fb1 c_fb2} {
         report ${name}_pf [expr {[dict get $network $name]*1e12}]
     }
     report c_input_pf [expr {$c_input*1e12}]

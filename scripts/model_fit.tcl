@@ -294,50 +294,94 @@ proc model_fit::noise {rows} {
 
 # NETWORK
 # From the admittance matrix at one frequency, Y(i,j) the current into port i
-# with port j driven, ports in the order v1 fb1 vmid fb2 out. Each arm of a
+# with port j driven, ports in the order v1 fb1 vmid fb2 out vss. Each arm of a
 # ladder of N sections adds G + jwC(1/3 + 1/6N^2) at its ends and
-# -G + jwC(1/6 - 1/6N^2) across it. Cf lies across R2, and fb1 and fb2 carry
-# their own capacitance besides.
+# -G + jwC(1/6 - 1/6N^2) across it, and draws jwC/2 from each end into vss. A
+# lumped capacitor lies across every arm (cf across R2), and fb1 and fb2 carry
+# their own capacitance to ground besides.
 proc model_fit::network {frequency matrix} {
     variable sections
     set omega [expr {2*3.14159265358979*$frequency}]
     set self [expr {1.0/3 + 1.0/(6*$sections*$sections)}]
     set across [expr {1.0/6 - 1.0/(6*$sections*$sections)}]
-    set index [dict create v1 0 fb1 1 vmid 2 fb2 3 out 4]
-    if {[llength $matrix] != 5} {
-        error "network: admittance matrix needs 5 rows"
+    set ports {v1 fb1 vmid fb2 out vss}
+    if {$omega <= 0 || ![finite $omega]} {
+        error "network: frequency $frequency is not positive"
     }
-    foreach row $matrix {
-        if {[llength $row] != 5} {
-            error "network: admittance matrix needs 5 columns"
+    if {[llength $matrix] != 6} {
+        error "network: admittance matrix needs 6 rows"
+    }
+    foreach i $ports row $matrix {
+        if {[llength $row] != 6} {
+            error "network: admittance matrix needs 6 columns"
+        }
+        foreach j $ports entry $row {
+            if {[llength $entry] != 2 || ![finite [lindex $entry 0]] || ![finite [lindex $entry 1]]} {
+                error "network: Y($i,$j) = $entry is not a complex number"
+            }
+            set y($i,$j) $entry
         }
     }
-    foreach {name i j} {r1c1 fb1 vmid r2cf fb1 v1 r3c3 fb2 v1 r4c4 fb2 out s_v1 v1 v1 s_fb1 fb1 fb1 s_fb2 fb2 fb2} {
-        set y($name) [lindex $matrix [dict get $index $i] [dict get $index $j]]
+
+    # The bodies make the network slightly non-reciprocal, so each pair of
+    # entries that the fit reads is averaged after a check that they agree.
+    foreach {from to part} {vmid fb1 both fb1 v1 both v1 fb2 both fb2 out both vmid vss im fb1 vss im fb2 vss im out vss im} {
+        set forward $y($from,$to)
+        set backward $y($to,$from)
+        if {$part eq "im"} {
+            set forward [list 0.0 [lindex $forward 1]]
+            set backward [list 0.0 [lindex $backward 1]]
+        }
+        set difference [magnitude [list [expr {[lindex $forward 0] - [lindex $backward 0]}] [expr {[lindex $forward 1] - [lindex $backward 1]}]]]
+        if {$difference > 0.01*[magnitude $forward]} {
+            error "network: Y($from,$to) = $y($from,$to) and Y($to,$from) = $y($to,$from) disagree"
+        }
+        set y($from,$to) [list [expr {([lindex $y($from,$to) 0] + [lindex $y($to,$from) 0])/2}] \
+            [expr {([lindex $y($from,$to) 1] + [lindex $y($to,$from) 1])/2}]]
     }
+
+    # Resistors from the conductance across each arm
     set values [dict create]
-    foreach {arm name} {1 r1c1 3 r3c3 4 r4c4} {
-        lassign $y($name) re im
-        if {$re >= 0} {
+    set arms {1 vmid fb1 c_across1 2 fb1 v1 cf 3 v1 fb2 c_across3 4 fb2 out c_across4}
+    foreach {arm from to -} $arms {
+        set conductance [expr {-[lindex $y($from,$to) 0]}]
+        if {$conductance <= 0} {
             error "network: arm $arm conducts no current across"
         }
-        dict set values r$arm [expr {-1.0/$re}]
-        dict set values c$arm [expr {$im/($omega*$across)}]
+        dict set values r$arm [expr {1.0/$conductance}]
     }
-    lassign $y(r2cf) re across_im
-    if {$re >= 0} {
-        error "network: arm 2 conducts no current across"
+
+    # BODIES
+    # vmid and out see one arm's body each, fb1 and fb2 two. The wire loads
+    # on fb1 and fb2 (tens of fF) go to vss as well, so they are read as part
+    # of R2's and R3's bodies, which moves them along arms of 1 MOhm only.
+    foreach {name port} {c1 vmid c4 out} {
+        dict set values $name [expr {-2*[lindex $y($port,vss) 1]/$omega}]
     }
-    dict set values r2 [expr {-1.0/$re}]
-    set c3 [dict get $values c3]
-    set c2 [expr {($across_im + [lindex $y(s_v1) 1])/$omega - $self*$c3}]
-    set c2 [expr {$c2/($across + $self)}]
-    dict set values c2 $c2
-    dict set values cf [expr {$c2*$across - $across_im/$omega}]
-    dict set values c_fb1 [expr {[lindex $y(s_fb1) 1]/$omega - $self*([dict get $values c1] + $c2) - [dict get $values cf]}]
-    dict set values c_fb2 [expr {[lindex $y(s_fb2) 1]/$omega - $self*($c3 + [dict get $values c4])}]
+    dict set values c2 [expr {-2*[lindex $y(fb1,vss) 1]/$omega - [dict get $values c1]}]
+    dict set values c3 [expr {-2*[lindex $y(fb2,vss) 1]/$omega - [dict get $values c4]}]
+
+    # CAPACITORS ACROSS THE ARMS
+    # Each is its arm's body share of the admittance across, less what was
+    # measured there. Half a percent of the body below zero reads as no
+    # capacitor, because the ladder of the model is shorter than the kit's.
+    foreach {arm from to name} $arms {
+        set body [dict get $values c$arm]
+        set lumped [expr {$across*$body - [lindex $y($from,$to) 1]/$omega}]
+        if {$lumped < 0 && $lumped > -0.005*$body} {
+            set lumped 0.0
+        }
+        dict set values $name $lumped
+    }
+
+    # fb1 and fb2 to ground, as the model's ladders and capacitors leave them
+    dict set values c_fb1 [expr {[lindex $y(fb1,fb1) 1]/$omega - $self*([dict get $values c1] + [dict get $values c2]) \
+        - [dict get $values c_across1] - [dict get $values cf]}]
+    dict set values c_fb2 [expr {[lindex $y(fb2,fb2) 1]/$omega - $self*([dict get $values c3] + [dict get $values c4]) \
+        - [dict get $values c_across3] - [dict get $values c_across4]}]
+
     dict for {name value} $values {
-        if {$value <= 0} {
+        if {$value < 0 || ($value == 0 && $name ni {c_across1 cf c_across3 c_across4})} {
             error "network: $name = $value is not positive"
         }
     }

@@ -110,55 +110,167 @@ check "noise with a zero density" [fails {model_fit::noise {{0.1 0} {1 1e-7} {10
 check "noise without 1/f points" [fails {model_fit::noise {{100 1e-8} {1000 1e-8}}}]
 
 # NETWORK
-# Admittances built from known arms, as the ladder of the model makes them
-set values [dict create r1 49e6 r2 1e6 r3 0.5e6 r4 24.5e6 c1 1.07e-12 c2 1.11e-12 \
-    c3 0.53e-12 c4 0.54e-12 cf 13e-12 c_fb1 1.9e-12 c_fb2 1.92e-12]
-set frequency 1e3
-set omega [expr {2*$pi*$frequency}]
-set sections $model_fit::sections
-set self [expr {1.0/3 + 1.0/(6*$sections*$sections)}]
-set across [expr {1.0/6 - 1.0/(6*$sections*$sections)}]
-set ports {v1 fb1 vmid fb2 out}
-foreach i $ports {
-    foreach j $ports {
-        set y($i,$j) {0.0 0.0}
+# Each arm is the model's ladder solved exactly at 1 kHz by its chain matrix,
+# with a lumped capacitor across it. fb1 and fb2 carry the OTA's input
+# capacitance to ground, and the network's vss pin is the sixth port.
+proc product {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]]
+}
+
+proc sum {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
+proc negative {a} {
+    return [list [expr {-[lindex $a 0]}] [expr {-[lindex $a 1]}]]
+}
+
+proc chain {first second} {
+    lassign $first a b c d
+    lassign $second e f g h
+    return [list [sum [product $a $e] [product $b $g]] [sum [product $a $f] [product $b $h]] \
+        [sum [product $c $e] [product $d $g]] [sum [product $c $f] [product $d $h]]]
+}
+
+# Y11 and Y12 of one arm, as {re im} each
+proc arm {r body lumped omega sections} {
+    set one {1.0 0.0}
+    set zero {0.0 0.0}
+    set series [list $one [list [expr {$r/$sections}] 0.0] $zero $one]
+    set end [list $one $zero [list 0.0 [expr {$omega*$body/(2*$sections)}]] $one]
+    set inner [list $one $zero [list 0.0 [expr {$omega*$body/$sections}]] $one]
+    set matrix $end
+    for {set k 1} {$k <= $sections} {incr k} {
+        set matrix [chain $matrix $series]
+        set matrix [chain $matrix [expr {$k < $sections ? $inner : $end}]]
+    }
+    lassign $matrix a b - -
+    set self [sum [model_fit::divide $a $b] [list 0.0 [expr {$omega*$lumped}]]]
+    set across [sum [negative [model_fit::divide {1.0 0.0} $b]] [list 0.0 [expr {-$omega*$lumped}]]]
+    return [list $self $across]
+}
+
+proc add {i j value} {
+    set ::y($i,$j) [sum $::y($i,$j) $value]
+}
+
+# The matrix over v1 fb1 vmid fb2 out vss. wire is a load from fb1 to vss, and
+# a nonzero r1_sections builds R1 with that many sections instead.
+proc network_matrix {values {wire 0.0} {r1_sections 0}} {
+    set omega [expr {2*$::pi*1e3}]
+    set ports {v1 fb1 vmid fb2 out vss}
+    foreach i $ports {
+        foreach j $ports {
+            set ::y($i,$j) {0.0 0.0}
+        }
+    }
+    foreach {number from to lumped} {1 vmid fb1 c_across1 2 fb1 v1 cf 3 v1 fb2 c_across3 4 fb2 out c_across4} {
+        set sections $model_fit::sections
+        if {$number == 1 && $r1_sections} {
+            set sections $r1_sections
+        }
+        lassign [arm [dict get $values r$number] [dict get $values c$number] [dict get $values $lumped] $omega $sections] self across
+        set body [negative [sum $self $across]]
+        add $from $from $self
+        add $to $to $self
+        add $from $to $across
+        add $to $from $across
+        foreach node [list $from $to] {
+            add $node vss $body
+            add vss $node $body
+            add vss vss [negative $body]
+            add vss vss [negative $body]
+        }
+    }
+    add fb1 fb1 [list 0.0 [expr {$omega*[dict get $values c_fb1]}]]
+    add fb2 fb2 [list 0.0 [expr {$omega*[dict get $values c_fb2]}]]
+    set load [list 0.0 [expr {$omega*$wire}]]
+    add fb1 fb1 $load
+    add vss vss $load
+    add fb1 vss [negative $load]
+    add vss fb1 [negative $load]
+    set matrix {}
+    foreach i $ports {
+        set row {}
+        foreach j $ports {
+            lappend row $::y($i,$j)
+        }
+        lappend matrix $row
+    }
+    return $matrix
+}
+
+# Every value read back within 0.5 %, and each reading named in the check
+proc check_network {label values matrix} {
+    if {[catch {model_fit::network 1e3 $matrix} fit]} {
+        check $label 0 $fit
+        return
+    }
+    dict for {name value} $values {
+        check "$label: $name" [near [dict get $fit $name] $value 0.005] "read [dict get $fit $name], built $value"
     }
 }
-proc add {i j re im} {
-    lassign $::y($i,$j) a b
-    set ::y($i,$j) [list [expr {$a + $re}] [expr {$b + $im}]]
+
+set values [dict create r1 49e6 r2 1.02e6 r3 0.98e6 r4 47e6 c1 1.05e-12 c2 1.09e-12 c3 0.25e-12 c4 0.21e-12 \
+    c_across1 0.49e-12 cf 13e-12 c_across3 12.4e-12 c_across4 0.27e-12 c_fb1 1.66e-12 c_fb2 1.71e-12]
+set matrix [network_matrix $values]
+check_network "network" $values $matrix
+
+# One capacitor across doubled must read double, and the others unchanged
+foreach name {c_across1 cf c_across3 c_across4} {
+    set doubled [dict replace $values $name [expr {2*[dict get $values $name]}]]
+    check_network "network with $name doubled" $doubled [network_matrix $doubled]
 }
-foreach {a b r c} {vmid fb1 r1 c1 fb1 v1 r2 c2 v1 fb2 r3 c3 fb2 out r4 c4} {
-    set g [expr {1.0/[dict get $values $r]}]
-    set cap [dict get $values $c]
-    add $a $a $g [expr {$omega*$cap*$self}]
-    add $b $b $g [expr {$omega*$cap*$self}]
-    add $a $b [expr {-$g}] [expr {$omega*$cap*$across}]
-    add $b $a [expr {-$g}] [expr {$omega*$cap*$across}]
-}
-set cf [dict get $values cf]
-add fb1 fb1 0 [expr {$omega*$cf}]
-add v1 v1 0 [expr {$omega*$cf}]
-add fb1 v1 0 [expr {-$omega*$cf}]
-add v1 fb1 0 [expr {-$omega*$cf}]
-add fb1 fb1 0 [expr {$omega*[dict get $values c_fb1]}]
-add fb2 fb2 0 [expr {$omega*[dict get $values c_fb2]}]
-set matrix {}
-foreach i $ports {
-    set row {}
-    foreach j $ports {
-        lappend row $y($i,$j)
+
+# Two arms exchanged must read exchanged
+foreach {first second first_lumped second_lumped} {1 4 c_across1 c_across4 2 3 cf c_across3} {
+    set swapped $values
+    foreach {a b} [list r$first r$second c$first c$second $first_lumped $second_lumped] {
+        dict set swapped $a [dict get $values $b]
+        dict set swapped $b [dict get $values $a]
     }
-    lappend matrix $row
+    check_network "network with arms $first and $second swapped" $swapped [network_matrix $swapped]
 }
-set fit [model_fit::network $frequency $matrix]
-dict for {name value} $values {
-    check "network $name" [near [dict get $fit $name] $value 1e-6] [dict get $fit $name]
-}
-check "network with a short matrix" [fails {model_fit::network 1e3 [lrange $matrix 0 3]}]
+
+# A wire load from fb1 to vss is read as twice its value in R2's body
+set wire 20e-15
+set fit [model_fit::network 1e3 [network_matrix $values $wire]]
+set expected [expr {[dict get $values c2] + 2*$wire}]
+check "network wire load in R2's body" [near [dict get $fit c2] $expected 0.005] "read [dict get $fit c2]"
+check "network wire load off fb1" [near [dict get $fit c_fb1] [dict get $values c_fb1] 0.005] "read [dict get $fit c_fb1]"
+
+# No capacitor across R1 as the kit's string of 49 units reads as none, and
+# one of -5 % of the body fails
+set status [catch {model_fit::network 1e3 [network_matrix [dict replace $values c_across1 0.0] 0.0 49]} fit]
+check "network without a capacitor across R1" [expr {!$status && [dict get $fit c_across1] == 0}] $fit
+set negative [dict replace $values c_across4 [expr {-0.05*[dict get $values c4]}]]
+check "network with a capacitor of -5 % across R4" [fails {model_fit::network 1e3 [network_matrix $negative]}]
+
+# Short, garbled and impossible matrices
+check "network without the vss port" [fails {model_fit::network 1e3 [lrange $matrix 0 4]}]
+check "network with a short row" [fails {model_fit::network 1e3 [lreplace $matrix 1 1 [lrange [lindex $matrix 1] 0 4]]}]
+set garbled $matrix
+lset garbled 1 2 {nan 0.0}
+check "network with a garbled entry" [fails {model_fit::network 1e3 $garbled}]
+set garbled $matrix
+lset garbled 3 4 {-2e-8}
+check "network with a real entry" [fails {model_fit::network 1e3 $garbled}]
+set asymmetric $matrix
+lset asymmetric 1 2 [list [expr {1.1*[lindex $matrix 1 2 0]}] [lindex $matrix 1 2 1]]
+check "network that is not reciprocal" [fails {model_fit::network 1e3 $asymmetric}]
 set reversed $matrix
-lset reversed 1 2 [list [expr {1.0/49e6}] 0.0]
+foreach {i j} {1 2 2 1} {
+    lset reversed $i $j [list [expr {1.0/49e6}] [lindex $matrix $i $j 1]]
+}
 check "network arm of negative conductance" [fails {model_fit::network 1e3 $reversed}]
+set reversed $matrix
+foreach {i j} {2 5 5 2} {
+    lset reversed $i $j [negative [lindex $matrix $i $j]]
+}
+check "network body of negative capacitance" [fails {model_fit::network 1e3 $reversed}]
+check "network at no frequency" [fails {model_fit::network 0 $matrix}]
 
 # TABLES AND LOGS
 set good [write_file good.dat " 1.0e+00  2.0e+00  3.0e+00\n 2.0e+00  4.0e+00  6.0e+00\n"]

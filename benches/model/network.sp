@@ -7,13 +7,18 @@ vfeedback1 fb1 0 dc 0.5 ac 0
 vmid vmid 0 dc {vdd/2} ac 0
 vfeedback2 fb2 0 dc 0.5 ac 0
 vout out 0 dc {vdd/2} ac 0
-xnetwork v1 fb1 vmid fb2 out 0 tamgauge_gain_network
+xnetwork v1 fb1 vmid fb2 out substrate tamgauge_gain_network
+
+* The network's vss pin is a port of its own, so the bodies' current can be
+* told from the capacitors across the arms. The OTA's input capacitance stays
+* on ground and never shows in that port.
+vsubstrate substrate 0 dc 0 ac 0
 cinput1 fb1 0 {c_input}
 cinput2 fb2 0 {c_input}
 
 .control
 set num_threads=1
-foreach port vfirst vfeedback1 vmid vfeedback2 vout
+foreach port vfirst vfeedback1 vmid vfeedback2 vout vsubstrate
   alter $port acmag=1
   ac lin 1 1k 1k
   alter $port acmag=0
@@ -22,7 +27,8 @@ foreach port vfirst vfeedback1 vmid vfeedback2 vout
   let into_vmid = -i(vmid)
   let into_fb2 = -i(vfeedback2)
   let into_out = -i(vout)
-  wrdata network_{$port}.dat into_v1 into_fb1 into_vmid into_fb2 into_out
+  let into_vss = -i(vsubstrate)
+  wrdata network_{$port}.dat into_v1 into_fb1 into_vmid into_fb2 into_out into_vss
 end
 .endc
 .end
