@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work against the requirements alone, and
-its changes after the first circuit were reviewed again (DR9 to DR12). Each
+its changes after the first circuit were reviewed again (DR9 to DR12). The
+built channel was reviewed as a user of the IP meets it (DR13 to DR18), and
+the plan of its repairs once more (DR19 to DR21). Each
 finding below was shown with a failing case, and the plan was fixed before the
 circuits were written or changed. The last column says what covers the finding
 now. Figures are from ``signoff run signoff/tamgauge.toml`` with both OTAs
@@ -147,3 +149,86 @@ stated. The crossings are recorded in doc/crossings.rst.
        loop_loaded_half_gain and loop_low_gain. OTA2 reads 93.1 dB at worst,
        met. OTA1 reads 77.4 to 80.3 dB, missed after three recorded attempts
        and pending.
+   * - DR13
+     - out - vmid took vdd's ripple at -43 dB at 100 Hz, -23 dB at 1 kHz and
+       +2.4 dB at 100 kHz (tt). vmid carries half of the ripple and out
+       follows it only within the channel's lag, and each pair's n-well
+       couples into fb1 or fb2 through its gate-to-body capacitance.
+     - supply rejection that no row saw
+     - The wells take vdd through an RC filter (7.3 MOhm, 3.6 pF), R3 equals
+       R2 and carries a copy of Cf (with 1/49 of it across R4) so that the two
+       wells' currents cancel in size and phase, and xcbal across R1 balances
+       the network's lag.
+     - psrr testbench rows psrr_100hz, psrr_1khz and psrr_100khz at five
+       corners, worst 74.95, 54.92 and 24.06 dB (ss_cold, ss_cold,
+       ff_hot_low_supply), with known-answer cases psrr_*; psrr_split prints
+       every path at five corners (supply-rejection note)
+   * - DR14
+     - CMRR was judged at tt alone, and ff_hot_low_supply has about twice
+       tt's common-mode gain.
+     - stretch row unjudged at four corners
+     - {{DR14_FIX}}
+     - cmrr testbench, 30 samples at five corners, printing e and the split
+       of the common-mode gain (ratio_term, vmid_term, ota1_term, ota2_term),
+       with known-answer cases cmrr_*. {{DR14_RESULT}}
+   * - DR15
+     - Kit poly resistors were read as silent in .noise, so the OTA's
+       degeneration strings and Rz would be missing from the white floor.
+     - record of the white floor
+     - In this kit with ngspice 45 the res_high_po devices are plain and
+       noisy, and only the body of res_xhigh_po is silent. The noise
+       testbench adds a plain noisy resistor with a cancelling VCCS across
+       every res_xhigh_po arm (network, divider, the OTAs' well strings),
+       and fails a run where a body is missing or counted twice.
+     - noise testbench at five corners (1.41 uVrms at tt, 1.53 uVrms at
+       ss_hot; white floor 190.6 nV/rtHz at tt, set by R2 and R3), known-answer
+       cases noise_*; the degenerated load against the same nfets with the
+       strings shorted in the OTA design note (``make load-noise``)
+   * - DR16
+     - The ADC's 10 pF was a static load. Reset to 0 V and switched onto out
+       at +10 mV of input (ss_cold), it pulled out down to 58 mV, and the
+       class-A pull-up took 101 us to bring out back within 1 mV and 153 us
+       within 0.2 mV.
+     - sampling error that no row saw
+     - A sampling testbench resets the 10 pF and switches it across out and
+       vmid through lvt transmission gates, at +10 and -10 mV of input.
+     - project row acquisition_time (at most 200 us) at five corners,
+       {{DR16_RESULT}}, with known-answer cases sampling_*
+   * - DR17
+     - out sits at vdd/2, so an ADC referred to vss reads the supply.
+     - integration error
+     - The ADC samples out against vmid, and the datasheet says so.
+     - sampling testbench, which loads vmid as that ADC does; datasheet,
+       section Sampling
+   * - DR18
+     - ``make sim`` failed on a fresh clone because the layout was not built
+       first, and CI did not install patch.
+     - a new user's first command failed
+     - sim depends on layout, and .ci/run installs and checks patch. The
+       README has a set-up section.
+     - .ci/run on a fresh clone with an empty HOME
+   * - DR19
+     - The first supply-rejection rows (80 dB at 100 Hz, 60 dB at 1 kHz)
+       lay beyond the floor that vmid at vdd/2 sets, 100 BW/f input-referred.
+     - two rows out of reach as planned
+     - Rows from the floor: 74 dB at 100 Hz, 54 dB at 1 kHz and 20 dB at
+       100 kHz. Each path is fixed at its source, and the wells cancel by the
+       network's symmetry, not by chance against the vmid path.
+     - psrr and psrr_split testbenches at five corners. The vmid path sits
+       0.02 to 0.19 dB above 100 BW/f at every corner.
+   * - DR20
+     - Once the bias and mid-rail blocks are drawn, extraction renumbers
+       their devices, and testbenches that read devices by instance name
+       break.
+     - CI would fail when those layouts are listed
+     - Not yet needed: those blocks are still schematics, where the names
+       hold. The testbenches move to labelled nets and currents when the
+       blocks are drawn.
+     - open, with the three blocks in signoff/pending until they are drawn
+   * - DR21
+     - A gain of 250 would put OTA2 at a noise gain of 250, taking the
+       bandwidth at ss_cold to about 1.2 kHz and the acquisition time to
+       about 1 ms.
+     - the later gain mode would miss two rows
+     - The mode switches part of Cc or raises OTA2's second-stage current.
+     - open: the mode is not built, and its rows come with it
