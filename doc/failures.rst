@@ -281,3 +281,93 @@ Probe values lost between analyses
   inside a foreach either.
 - Fix: the probe values are kept as control variables (set r1 = "$&r1") and
   each added resistor is set on its own line.
+
+CMRR below 80 dB
+----------------
+
+- Symptom: the cmrr row misses its stretch limit at every corner. The worst
+  of 30 samples is 78.98 dB at tt, 77.71 dB at ss_cold, 78.66 dB at ss_hot,
+  78.08 dB at ff_hot and 76.62 dB at ff_hot_low_supply (cmrr testbench,
+  30 samples, OTA extracted, other blocks schematic). The samples below
+  80 dB are these:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Sample
+       - CMRR (dB)
+       - e (%)
+     * - tt
+       - 21, 17
+       - 78.98, 79.94
+       - -0.131, -0.046
+     * - ss_cold
+       - 21, 17
+       - 77.71, 79.05
+       - -0.131, -0.046
+     * - ss_hot
+       - 21
+       - 78.66
+       - -0.131
+     * - ff_hot
+       - 21, 25, 5, 17
+       - 78.08, 79.61, 79.66, 79.87
+       - -0.132, -0.198, -0.181, -0.046
+     * - ff_hot_low_supply
+       - 18, 21, 20, 13, 10, 5, 27, 25, 9, 17
+       - 76.62, 77.11, 77.16, 77.17, 78.43, 78.47, 78.81, 79.23, 79.30,
+         79.96
+       - +0.014, -0.131, -0.098, +0.077, -0.016, -0.179, -0.008, -0.197,
+         -0.035, -0.046
+
+- Cause: 80 dB allows 5.0e-3 of common-mode gain. The vmid term takes
+  0.9e-3 in every sample, and the ratio term has a sigma of 1.35e-3 (e
+  0.135 %). The OTA terms take the rest and dominate the worst samples:
+  OTA2's at tt, ss_cold, ss_hot
+  and ff_hot (sample 21, 1.8 to 4.6e-3) and OTA1's at ff_hot_low_supply
+  (sample 18, 6.1e-3). Without mismatch OTA1's term there is 3.2e-3. Its
+  first stage's effective gain, the gap between first and mirror over the
+  input error, falls from 244 at 0.6 V of common mode to 138 at 0.4 V,
+  where the pair keeps 0.30 V of Vsd. At ss_cold the tail runs short of Vsd
+  at 0.6 V instead, and OTA2's term is 1.6e-3 (cmrr testbench with the OTAs'
+  internal nodes measured, no mismatch, OTA extracted).
+- Fix: none. Two attempts on the OTA follow. The row is a stretch row and
+  gates nothing.
+
+CMRR with a pfet cascode on the pair (attempt 1)
+-------------------------------------------------
+
+- Symptom: with a pfet_01v8_lvt cascode between each side of the pair and
+  the load, its gate held by an ideal source, OTA1's term at
+  ff_hot_low_supply rose from 3.19e-3 to 7.3 to 12.0e-3 with a 100/4 um
+  cascode for gate levels from 0.10 to 0.20 V. A 100/1 um cascode at 0.08
+  to 0.16 V gave 3.65 to 3.78e-3, and CMRR 81.7 dB at best against 82.1 dB
+  without it (cmrr testbench, schematic, no mismatch, which agrees with the
+  extracted OTA within 0.01 dB).
+- Cause: at 0.4 V of common mode the tail sits at 0.86 V and the mirror
+  node at 0.56 V, so the pair and the cascode share 0.30 V. The 100/4 um
+  cascode left the pair 0.14 to 0.20 V, at its knee, and the 100/1 um one
+  kept only 30 to 55 mV itself and shielded nothing.
+- Fix: none. The cascode was not drawn.
+
+CMRR with an lvt mirror load (attempt 2)
+----------------------------------------
+
+- Symptom: with the load (xm3, xm4) and the driver (xm6) as nfet_01v8_lvt,
+  and the driver cut to 21/4 um so that first stays near mirror, the mirror
+  node fell by 110 mV and the pair kept 0.41 V at 0.4 V of common mode at
+  ff_hot_low_supply. Without mismatch CMRR rose from 82.1 to 84.8 dB there
+  and from 84.2 to 85.5 dB at ff_hot, but fell from 87.9 to 86.4 dB at tt,
+  87.8 to 85.8 dB at ss_cold and 87.0 to 86.4 dB at ss_hot (cmrr testbench,
+  no mismatch, the design extracted and the attempt schematic). Over 30 samples at ff_hot_low_supply OTA1's term fell from a
+  mean of 3.19e-3 and a sigma of 2.16e-3 to 1.47e-3 and 0.80e-3, and the
+  worst sample rose from 73.7 to 77.4 dB. At ss_cold OTA2's mean rose from
+  1.40e-3 to 2.12e-3 and the worst sample stayed at 77.0 to 77.2 dB (cmrr
+  testbench, 30 samples, schematic).
+- Cause: the lvt load gives the pair room at the fast corners, but its
+  larger output conductance lowers the first stage's gain, which raises the
+  tail's share at ss_cold. The schematic draws different mismatch from the
+  extracted OTA, so both sides of each comparison are schematic runs.
+- Fix: none. Neither corner reached 80 dB and ss_cold lost, so the load was
+  not drawn and its noise and offset were not run.

@@ -15,9 +15,10 @@ proc case {name bench parameters expectations} {
     lappend ::cases [list $name $bench $parameters $expectations]
 }
 # A testbench's post script reads its log, as signoff runs it.
-set posts [dict create op [file join $root scripts op_margins.tcl] noise [file join $root scripts noise_groups.tcl]]
+set posts [dict create op [file join $root scripts op_margins.tcl] noise [file join $root scripts noise_groups.tcl] \
+    cmrr_samples [file join $root scripts cmrr_samples.tcl]]
 
-# log_case NAME BENCH LOG EXPECTATIONS runs BENCH's post script on a log of tests/cases.
+# log_case NAME BENCH LOG EXPECTATIONS runs BENCH's post script on a log or folder of tests/cases.
 set log_cases {}
 proc log_case {name bench log expectations} {
     lappend ::log_cases [list $name $bench $log $expectations]

@@ -117,6 +117,34 @@ case cmrr_ota_common_error cmrr {ota_common_error 1e-4} {
 }
 case cmrr_dead_channel cmrr {ota_transconductance 1e-12} {{fails}}
 
+# CMRR SAMPLES
+# The worst of 78.2, 85 and 91 dB is the sample with e = 0.52 %, whose split
+# keeps its signs. Three samples give the middle value as the median, four
+# (with 88 dB) the mean of the two middle ones, and the worst sits at the
+# lowest number in one folder and the highest in the other.
+log_case cmrr_samples_worst_lowest cmrr_samples cmrr_samples/worst_lowest {
+    {samples 3 3} {worst_sample 1 1} {worst_cmrr_db 78.1 78.3}
+    {worst_common_gain -0.00615 -0.00613} {worst_ratio_error_pct 0.51 0.53}
+    {worst_ratio_term -0.00521 -0.00519} {worst_vmid_term 0.00089 0.00091}
+    {worst_ota1_term -0.00211 -0.00209} {worst_ota2_term 0.00024 0.00026}
+    {median_cmrr_db 84.9 85.1} {median_common_gain 0.0014 0.00142}
+    {median_abs_common_gain 0.0028 0.00282} {median_ratio_term 0.00049 0.00051}
+    {median_abs_ratio_term 0.00209 0.00211} {median_ota1_term -0.00041 -0.00039}
+}
+log_case cmrr_samples_worst_highest cmrr_samples cmrr_samples/worst_highest {
+    {samples 4 4} {worst_sample 11 11} {worst_cmrr_db 78.1 78.3}
+    {worst_ratio_term -0.00521 -0.00519} {worst_ota1_term -0.00211 -0.00209}
+    {median_cmrr_db 86.4 86.6} {median_ratio_term 0.00084 0.00086}
+    {median_abs_ratio_term 0.00164 0.00166} {median_ota1_term -0.00036 -0.00034}
+}
+# A term missing, a value ngspice could not compute, a sample with no log,
+# two corners in one folder and no folder at all must fail.
+log_case cmrr_samples_missing_term cmrr_samples cmrr_samples/missing_term {{fails}}
+log_case cmrr_samples_garbled_value cmrr_samples cmrr_samples/garbled_value {{fails}}
+log_case cmrr_samples_no_log cmrr_samples cmrr_samples/no_log {{fails}}
+log_case cmrr_samples_mixed_corners cmrr_samples cmrr_samples/mixed_corners {{fails}}
+log_case cmrr_samples_no_folder cmrr_samples cmrr_samples/nowhere {{fails}}
+
 # OTA1 drives R3 into OTA2's held fb2 and R2 + R1 to vmid, 98.0 kOhm in
 # all, so 100 kOhm of output resistance halves its 100 dB to 93.9 dB. OTA2
 # drives R4 + R3 (5.0 MOhm) to the held v1 and keeps 99.8 dB. Half the

@@ -1,0 +1,117 @@
+#!/usr/bin/env tclsh
+# The worst sample and the medians of a cmrr run at one corner.
+
+set figures {cmrr_db common_gain ratio_error_pct ratio_term vmid_term ota1_term ota2_term term_residual}
+set terms {ratio_term vmid_term ota1_term ota2_term}
+
+proc fail {message} {
+    puts stderr "cmrr_samples: $message"
+    exit 1
+}
+
+proc finite {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
+}
+
+proc median {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        set value [lindex $sorted $middle]
+    } else {
+        set value [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
+    }
+    format %.6g $value
+}
+
+if {$argc != 1} {
+    fail "usage: tclsh scripts/cmrr_samples.tcl FOLDER (the cmrr testbench's folder of CORNER_sample_N runs)"
+}
+set folder [lindex $argv 0]
+if {![file isdirectory $folder]} {
+    fail "no folder $folder"
+}
+
+# SAMPLE LOGS
+set samples [dict create]
+set corners {}
+foreach path [glob -nocomplain -type d -directory $folder *_sample_*] {
+    if {![regexp {^(.+)_sample_([0-9]+)$} [file tail $path] -> corner number]} {
+        fail "cannot read the sample number of [file tail $path]"
+    }
+    lappend corners $corner
+    dict set samples [scan $number %d] $path
+}
+if {![dict size $samples]} {
+    fail "no sample folders in $folder"
+}
+set corners [lsort -unique $corners]
+if {[llength $corners] != 1} {
+    fail "more than one corner in $folder: $corners"
+}
+
+# FIGURES OF EACH SAMPLE
+# The last value printed under a name counts.
+set values [dict create]
+foreach number [lsort -integer [dict keys $samples]] {
+    set log [file join [dict get $samples $number] run.log]
+    if {[catch {open $log} source]} {
+        fail "sample $number has no run.log"
+    }
+    set found [dict create]
+    foreach line [split [read $source] \n] {
+        if {[regexp {^([a-z][a-z0-9_]*) = (\S+)\s*$} $line -> name value] && $name in $figures} {
+            if {![finite $value]} {
+                fail "sample $number: unreadable $name = $value"
+            }
+            dict set found $name $value
+        }
+    }
+    close $source
+    foreach name $figures {
+        if {![dict exists $found $name]} {
+            fail "sample $number: $name missing"
+        }
+    }
+    dict set values $number $found
+}
+
+# WORST SAMPLE
+# The lowest CMRR; a tie goes to the lower sample number.
+set worst ""
+dict for {number found} $values {
+    if {$worst eq "" || [dict get $found cmrr_db] < [dict get $values $worst cmrr_db]} {
+        set worst $number
+    }
+}
+set dominant ""
+foreach name $terms {
+    set size [expr {abs([dict get $values $worst $name])}]
+    if {$dominant eq "" || $size > $largest} {
+        set dominant $name
+        set largest $size
+    }
+}
+
+# REPORT
+puts "cmrr_samples: [lindex $corners 0], worst sample $worst, dominated by $dominant"
+puts "samples = [dict size $values]"
+puts "worst_sample = $worst"
+foreach name $figures {
+    puts "worst_$name = [dict get $values $worst $name]"
+}
+foreach name $figures {
+    set column {}
+    dict for {number found} $values {
+        lappend column [dict get $found $name]
+    }
+    puts "median_$name = [median $column]"
+    if {$name in $terms || $name eq "common_gain"} {
+        set sizes {}
+        foreach value $column {
+            lappend sizes [expr {abs($value)}]
+        }
+        puts "median_abs_$name = [median $sizes]"
+    }
+}
