@@ -88,7 +88,7 @@ one sigma from mismatch, and gain error is against 50.
      - 0.75
      - 0.57 (noise testbench, tt, in the circuit)
      - 0.02
-     - e sigma 0.117 % (cmrr testbench, tt, 30 samples, OTA extracted)
+     - e sigma 0.135 % (cmrr testbench, 30 samples, OTA extracted)
      - 0.1
    * - midrail (vmid error / 50)
      - 0.4
@@ -122,10 +122,12 @@ extracted). The sum rises to 2.3 uVrms, well inside the limit of 5 uVrms.
 
 The ratio error e follows from the body area of each arm. R1 and R2 each hold
 49 units of 1 MOhm (0.69 by 317 um, 10,700 um2 per arm, 0.045 % sigma), and R3
-and R4 each hold 49 units of 0.5 MOhm (0.69 by 158.5 um, 5,360 um2 per arm,
-0.063 % sigma). That predicts 0.11 % for e, and the cmrr testbench reads
-0.117 % over its 30 samples at tt. R4's area cannot grow at this resistance,
-because its body capacitance (0.53 pF, 13 us of RC) sits inside OTA2's loop.
+and R4 each hold 49 units of 1 MOhm on the narrow unit (0.35 by 135.6 um,
+2,330 um2 per arm, 0.096 % sigma). That predicts 0.15 % for e, and the cmrr
+testbench reads 0.135 % over its 30 samples at every corner. R3 went from
+0.5 to 1 MOhm to equal R2 for the supply rejection, and the narrow unit keeps
+R4's body capacitance near what it was, because that capacitance sits inside
+OTA2's loop. e is not what limits CMRR (datasheet, section CMRR).
 
 The gain error is carried by OTA1's DC gain, 80.3 dB at tt and 77.4 dB at
 ff_hot_low_supply against the 86 dB budgeted, while OTA2 has 93.1 dB or more

@@ -25,11 +25,12 @@ stated. The crossings are recorded in doc/crossings.rst.
        at 0.763 V against a load node near 0.75 V, so it leaves saturation and
        the channel gain falls to about 38.
      - blocks gain_error and channel at ff_hot
-     - The pair sits in its own n-well on vdd (tail at 1.005 V at ff_hot).
+     - The pair sits in its own n-well, fed from vdd through the well filter
+       (tail at 1.005 V at ff_hot).
        Every device keeps Vds >= Vdsat + 50 mV.
      - op testbench margins at every corner (least 210 mV, OTA1 at ss_cold);
        gain (-0.20 %) and channel (0.34 %) at ff_hot_low_supply, also over
-       0.45 to 0.55 V of common mode (cmrange record, 0.41 % and -0.24 %
+       0.45 to 0.55 V of common mode (cmrange record, 0.39 % and -0.22 %
        at worst). The ff, 1.62 V, 125 C crossing is now the locked corner
        ff_hot_low_supply.
    * - DR2
@@ -48,11 +49,11 @@ stated. The crossings are recorded in doc/crossings.rst.
        CMRR is 71 dB at one sigma and the gain spread reaches 3 % at 3 sigma.
      - misses cmrr, gain yield risk
      - Every arm is 49 units, by count: R1 and R2 of a 1 MOhm unit (0.69/317
-       um), R3 and R4 of a 0.5 MOhm unit (0.69/158.5 um), R2 and R3 as seven
-       strings of seven.
-     - cmrr testbench over 30 samples prints e (0.117 % sigma at tt, -0.26 to
-       +0.24 %). The 30-sample gain run reads mean and three sigma from
-       -0.37 to +0.11 % (crossings record).
+       um), R3 and R4 of a narrow 1 MOhm unit (0.35/135.6 um), R2 and R3 as
+       seven strings of seven.
+     - cmrr testbench over 30 samples prints e (0.135 % sigma, -0.24 to
+       +0.35 %). The 30-sample gain run reads mean and three sigma from
+       -0.50 to +0.24 % (crossings record).
    * - DR4
      - CMRR and the output level depend on each OTA's DC gain with its real
        load, and OTA1 drives 100 kOhm. The buffer's output resistance in
@@ -102,7 +103,7 @@ stated. The crossings are recorded in doc/crossings.rst.
        as an estimate.
      - ``make noise-record`` drives the model with a seeded PWL record of 991
        tones shaped from its input-referred .noise (seed 11, 100 s) and reads
-       1.3856 uVrms against 1.3856 uVrms from .noise at tt (model). With the
+       1.4144 uVrms against 1.4144 uVrms from .noise at tt (model). With the
        source removed by the planted patch noise_record_no_source it fails on
        the rms (``make noise-record-fault``). doc/noise_record.rst labels the
        record as an estimate.
@@ -111,9 +112,10 @@ stated. The crossings are recorded in doc/crossings.rst.
        49 MOhm R4 of w = 0.69 um units lags about 18 degrees at OTA2's 6 kHz
        crossover, and four times that at w = 1.41 um.
      - blocks phase_margin_ota2 and bandwidth
-     - R3 and R4 use their own 0.5 MOhm unit at w = 0.69 um, so R4 is
-       24.5 MOhm with 0.53 pF of body, an RC of 13 us. R1 and R2 rise on a
-       unit of their own.
+     - R3 and R4 use their own unit. It was 0.5 MOhm at w = 0.69 um (R4 of
+       24.5 MOhm with 0.53 pF of body, an RC of 13 us). Since R3 equals R2
+       for the supply rejection (DR13), it is a 1 MOhm unit at w = 0.35 um,
+       which keeps R4's RC near 12 us. R1 and R2 use a unit of their own.
      - loop testbench pm_ota2_deg at every corner (81.6 degrees at worst);
        ac testbench at ss_cold (5.84 kHz).
    * - DR10
@@ -167,10 +169,14 @@ stated. The crossings are recorded in doc/crossings.rst.
      - CMRR was judged at tt alone, and ff_hot_low_supply has about twice
        tt's common-mode gain.
      - stretch row unjudged at four corners
-     - {{DR14_FIX}}
+     - The split showed the OTAs' common-mode error terms setting the worst
+       sample at every corner, not e. Two attempts on them (a pfet cascode on
+       the pair, an lvt mirror load) did not reach 80 dB and were not
+       adopted, and the stretch row stands in signoff/pending.
      - cmrr testbench, 30 samples at five corners, printing e and the split
        of the common-mode gain (ratio_term, vmid_term, ota1_term, ota2_term),
-       with known-answer cases cmrr_*. {{DR14_RESULT}}
+       with known-answer cases cmrr_*. Worst of 30 samples: 76.6 dB at ff_hot_low_supply and 79.0 dB
+       at tt (datasheet, section CMRR).
    * - DR15
      - Kit poly resistors were read as silent in .noise, so the OTA's
        degeneration strings and Rz would be missing from the white floor.
@@ -193,7 +199,7 @@ stated. The crossings are recorded in doc/crossings.rst.
      - A sampling testbench resets the 10 pF and switches it across out and
        vmid through lvt transmission gates, at +10 and -10 mV of input.
      - project row acquisition_time (at most 200 us) at five corners,
-       {{DR16_RESULT}}, with known-answer cases sampling_*
+       143.0 us at worst (ss_cold) and 107.3 us at tt, with known-answer cases sampling_*
    * - DR17
      - out sits at vdd/2, so an ADC referred to vss reads the supply.
      - integration error

@@ -51,17 +51,17 @@ tamgauge_ota extracted, tamgauge_bias, tamgauge_gain_network, tamgauge_midrail s
    * - Tones
      - 991, 0.1 to 10 Hz
    * - Model gain (model testbench)
-     - 49.954
+     - 49.959
    * - rms from the record, input-referred (uV)
-     - 1.3856
+     - 1.4144
    * - rms from .noise, input-referred (uV)
-     - 1.3856
+     - 1.4144
    * - Difference (%)
      - +0.001
    * - rms of the source itself (uV)
-     - 1.3857
+     - 1.4145
    * - noise_total_uvrms of the model testbench (uV)
-     - 1.3857
+     - 1.4144
 
 .. figure:: plot_noise_record.png
 

@@ -57,7 +57,7 @@ dc_gain_ota1 is missed at every corner after three recorded attempts (doc/failur
 
 The drawn OTA (`signoff run signoff/tamgauge_ota.toml`) has no DRC error in the kit's KLayout deck or in Magic, matches its schematic in LVS, and covers 38,231 um2. Rows that are missed or not built yet are listed with their reasons in signoff/pending, which CI prints.
 
-The input common-mode range is 0.45 to 0.55 V (bridge excitation 0.9 to 1.1 V). Over it the channel error stays within 0.42 % and the gain error within 0.24 % at all five corners (`make cmrange`, recorded in doc/crossings.rst).
+The input common-mode range is 0.45 to 0.55 V (bridge excitation 0.9 to 1.1 V). Over it the channel error stays within 0.40 % and the gain error within 0.23 % at all five corners (`make cmrange`, recorded in doc/crossings.rst).
 
 ## Set-up
 
