@@ -5,6 +5,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root scripts model_fit.tcl]
+source [file join $root scripts post_common.tcl]
 set ngspice [expr {[info exists ::env(NGSPICE)] ? $::env(NGSPICE) : "ngspice"}]
 set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 set work [file join $root build load_noise]
@@ -64,20 +65,6 @@ print all > at_1khz.txt
 .end
 }
     return $text
-}
-
-proc read_values {path} {
-    if {[catch {open $path} source]} {
-        fail "cannot read $path"
-    }
-    set values [dict create]
-    foreach line [split [read $source] \n] {
-        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
-            dict set values $name $value
-        }
-    }
-    close $source
-    return $values
 }
 
 # Input-referred power of each group at one frequency, split into its 1/f

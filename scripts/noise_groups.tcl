@@ -25,32 +25,9 @@ proc fail {message} {
     exit 1
 }
 
-if {$argc > 0} {
-    set log [lindex $argv 0]
-} elseif {[info exists ::env(SIGNOFF_DIR)]} {
-    set log [file join $::env(SIGNOFF_DIR) run.log]
-} else {
-    fail "no log named and SIGNOFF_DIR unset"
-}
+source [file join [file dirname [info script]] post_common.tcl]
+set log [post_log $argv]
 set folder [file dirname $log]
-
-# "name = value" lines of a file
-proc read_values {path} {
-    if {[catch {open $path} source]} {
-        fail "cannot read $path"
-    }
-    set values [dict create]
-    foreach line [split [read $source] \n] {
-        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
-            if {![string is double -strict $value]} {
-                fail "unreadable value for $name in $path: $value"
-            }
-            dict set values $name $value
-        }
-    }
-    close $source
-    return $values
-}
 
 # Device totals and their 1/f parts from the vectors of one noise plot.
 # Resistors read PREFIX_rNAME with _thermal and _1overf parts, transistors

@@ -16,13 +16,8 @@ proc fail {message} {
     exit 1
 }
 
-if {$argc > 0} {
-    set log [lindex $argv 0]
-} elseif {[info exists ::env(SIGNOFF_DIR)]} {
-    set log [file join $::env(SIGNOFF_DIR) run.log]
-} else {
-    fail "no log named and SIGNOFF_DIR unset"
-}
+source [file join [file dirname [info script]] post_common.tcl]
+set log [post_log $argv]
 if {[catch {open $log} source]} {
     fail "cannot read $log"
 }

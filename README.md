@@ -115,7 +115,7 @@ tclsh scripts/datasheet.tcl   # outside CI: the tables of doc/datasheet.rst and 
 | crossings/ | the configuration of the crossings that scripts/crossings.tcl runs outside CI |
 | benches/ | ngspice testbenches, one a row group; the op testbench prints its margin table and scripts/op_margins.tcl reads it; benches/model/ holds the block testbenches of the model |
 | models/ | the Verilog-A model of the channel |
-| scripts/ | the network generator, the margin reader, the noise testbench's device groups (noise_groups.tcl), the model testbench (model_bench.tcl with its measurements in model_fit.tcl), the reader of the cmrr testbench's sample logs (cmrr_samples.tcl), the noise record, the load-noise table, the crossings runner and the datasheet's table writer |
+| scripts/ | the network generator, the margin reader, the noise testbench's device groups (noise_groups.tcl), the procedures that these readers share (post_common.tcl), the model testbench (model_bench.tcl with its measurements in model_fit.tcl), the reader of the cmrr testbench's sample logs (cmrr_samples.tcl), the noise record, the load-noise table, the crossings runner and the datasheet's table writer |
 | plots/ | the curve testbenches and plots/plots.tcl, which draws the datasheet's plots |
 | signoff/ | the channel's and the drawn OTA's configurations, the copies of the locked limits and the pending list |
 | tests/ | known-answer tests of the testbenches on ideal stand-in cells, of the model testbench's measurements and of the noise record's, and the planted faults |
