@@ -88,7 +88,7 @@ one sigma from mismatch, and gain error is against 50.
      - 0.75
      - 0.57 (noise testbench, tt, in the circuit)
      - 0.02
-     - e sigma 0.135 % (cmrr testbench, 30 samples, OTA extracted)
+     - e sigma 0.154 % (cmrr testbench, 30 samples, OTA extracted)
      - 0.1
    * - midrail (vmid error / 50)
      - 0.4
@@ -106,8 +106,8 @@ one sigma from mismatch, and gain error is against 50.
      - 2.3 (limit 5)
      - 1.41 (noise), 1.53 at ss_hot
      - 1.0 (limit 1.5)
-     - 0.60 (offset, 30 samples), 0.61 at ss_cold
-     - -0.12 (gain), -0.20 at ff_hot_low_supply
+     - 0.72 (offset, 30 samples), 0.73 at ss_cold
+     - -0.11 (gain), -0.19 at ff_hot_low_supply
 
 Within each OTA the noise splits as 0.66 uVrms from the pair, 0.72 uVrms from
 the degenerated load, 0.06 uVrms from the degeneration resistors and 0.04
@@ -124,15 +124,16 @@ The ratio error e follows from the body area of each arm. R1 and R2 each hold
 49 units of 1 MOhm (0.69 by 317 um, 10,700 um2 per arm, 0.045 % sigma), and R3
 and R4 each hold 49 units of 1 MOhm on the narrow unit (0.35 by 135.6 um,
 2,330 um2 per arm, 0.096 % sigma). That predicts 0.15 % for e, and the cmrr
-testbench reads 0.135 % over its 30 samples at every corner. R3 went from
+testbench reads 0.154 % over its 30 samples at every corner. R3 went from
 0.5 to 1 MOhm to equal R2 for the supply rejection, and the narrow unit keeps
 R4's body capacitance near what it was, because that capacitance sits inside
-OTA2's loop. e is not what limits CMRR (datasheet, section CMRR).
+OTA2's loop. e and the OTAs' common-mode error terms share the worst CMRR
+samples (datasheet, section CMRR).
 
-The gain error is carried by OTA1's DC gain, 80.3 dB at tt and 77.4 dB at
-ff_hot_low_supply against the 86 dB budgeted, while OTA2 has 93.1 dB or more
+The gain error is carried by OTA1's DC gain, 84.9 dB at tt and 81.9 dB at
+ff_hot_low_supply against the 86 dB budgeted, while OTA2 has 93.5 dB or more
 (loop testbench, Tian loop gain over the feedback factor). The gain error is
--0.12 % at tt and -0.20 % at ff_hot_low_supply, inside its budget.
+-0.11 % at tt and -0.19 % at ff_hot_low_supply, inside its budget.
 
 Noise of the kit resistors
 --------------------------

@@ -29,7 +29,7 @@ stated. The crossings are recorded in doc/crossings.rst.
        (tail at 1.005 V at ff_hot).
        Every device keeps Vds >= Vdsat + 50 mV.
      - op testbench margins at every corner (least 210 mV, OTA1 at ss_cold);
-       gain (-0.20 %) and channel (0.34 %) at ff_hot_low_supply, also over
+       gain (-0.19 %) and channel (0.32 %) at ff_hot_low_supply, also over
        0.45 to 0.55 V of common mode (cmrange record, 0.39 % and -0.22 %
        at worst). The ff, 1.62 V, 125 C crossing is now the locked corner
        ff_hot_low_supply.
@@ -40,10 +40,11 @@ stated. The crossings are recorded in doc/crossings.rst.
      - blocks phase_margin_ota1
      - Cf of 13 pF (80.5 x 80.5 um MIM) across R2 puts a zero above the pole.
        The simulated capacitance on fb1 is 1.8 to 2.0 pF.
-     - loop testbench at every corner (72.4 degrees at ff_hot_low_supply); ac
-       at ss_hot (5.95 kHz); ota_loop on the extracted OTA (71.2 degrees at
-       ff_hot_low_supply); with 0.5 pF of MIM added on fb1 at ff_hot,
-       72.7 degrees against 72.9 (crossings record).
+     - loop testbench at every corner (71.2 degrees at ff_hot_low_supply); ac
+       at ss_hot (5.74 kHz); ota_loop on the extracted OTA (60.5 degrees at
+       ff_hot_low_supply, with fb2 held, which makes C3 a load on v1); with
+       0.5 pF of MIM added on fb1 at ff_hot, 71.5 degrees against 71.7
+       (crossings record).
    * - DR3
      - R2 and R3 of two small units give a ratio error e of 1.4 % sigma, so
        CMRR is 71 dB at one sigma and the gain spread reaches 3 % at 3 sigma.
@@ -51,8 +52,8 @@ stated. The crossings are recorded in doc/crossings.rst.
      - Every arm is 49 units, by count: R1 and R2 of a 1 MOhm unit (0.69/317
        um), R3 and R4 of a narrow 1 MOhm unit (0.35/135.6 um), R2 and R3 as
        seven strings of seven.
-     - cmrr testbench over 30 samples prints e (0.135 % sigma, -0.24 to
-       +0.35 %). The 30-sample gain run reads mean and three sigma from
+     - cmrr testbench over 30 samples prints e (0.154 % sigma, -0.40 to
+       +0.27 %). The 30-sample gain run reads mean and three sigma from
        -0.50 to +0.24 % (crossings record).
    * - DR4
      - CMRR and the output level depend on each OTA's DC gain with its real
@@ -62,9 +63,10 @@ stated. The crossings are recorded in doc/crossings.rst.
      - At least 86 dB of DC gain in each OTA with its load, a low buffer
        output resistance, and cmrr measured on out against ground.
      - loop testbench DC gain rows, the Tian loop gain over the feedback
-       factor (OTA2 93.1 dB at worst, met; OTA1 77.4 dB at
+       factor (OTA2 93.5 dB at worst, met; OTA1 81.9 dB at
        ff_hot_low_supply, missed and pending after three attempts); cmrr on
-       out against ground, 80.07 dB worst of 30 samples (stretch, met). The
+       out against ground, 75.25 dB worst of 30 samples at
+       ff_hot_low_supply (stretch, missed, DR14). The
        buffer's 44 kOhm output resistance now works against R1 = 49 MOhm.
    * - DR5
      - A dead reference passes supply_current, offset_sigma and
@@ -116,17 +118,17 @@ stated. The crossings are recorded in doc/crossings.rst.
        24.5 MOhm with 0.53 pF of body, an RC of 13 us). Since R3 equals R2
        for the supply rejection (DR13), it is a 1 MOhm unit at w = 0.35 um,
        which keeps R4's RC near 12 us. R1 and R2 use a unit of their own.
-     - loop testbench pm_ota2_deg at every corner (81.6 degrees at worst);
-       ac testbench at ss_cold (5.84 kHz).
+     - loop testbench pm_ota2_deg at every corner (83.2 degrees at worst);
+       ac testbench at ss_cold (5.67 kHz).
    * - DR10
      - Scaling Cf down with R2 lets OTA1's feedback factor collapse above the
        network's pole, and its phase margin falls to about 45 degrees.
      - blocks phase_margin_ota1 and ota_phase_margin
-     - Cf stays at 13 pF with R2 = 1 MOhm, so Cf/(Cf + C_fb1) is about 0.86
-       at tt and 0.85 at ff_hot.
-     - loop testbench pm_ota1_deg (72.4 degrees at worst); ota_loop
-       pm_deg on the extracted OTA (71.2 degrees at worst); 0.5 pF more on
-       fb1 at ff_hot (72.7 degrees, crossings record).
+     - Cf stays at 13 pF with R2 = 1 MOhm, so Cf/(Cf + C_fb1) is about 0.88
+       at tt, with 1.7 pF of pair capacitance on fb1.
+     - loop testbench pm_ota1_deg (71.2 degrees at worst); ota_loop
+       pm_deg on the extracted OTA (60.5 degrees at worst, fb2 held); 0.5 pF
+       more on fb1 at ff_hot (71.5 degrees, crossings record).
    * - DR11
      - A model that holds only each OTA's A0 and GBW predicts GBW/50 and
        misses the channel's bandwidth by more than 10 %, because the
@@ -134,9 +136,9 @@ stated. The crossings are recorded in doc/crossings.rst.
      - blocks model_bandwidth
      - The model carries each OTA's second pole and the network's R and C
        values, taken from block simulations at the same corner.
-     - model testbench bw_error_pct at every corner, 0.91 % at worst (ff_hot).
+     - model testbench bw_error_pct at every corner, 2.26 % at worst (ff_hot).
        OTA2's GBW over its noise gain, the estimate that the finding
-       describes, misses the transistors by 15 % at tt (model testbench,
+       describes, misses the transistors by 13 % at tt (model testbench,
        bw_estimate_error_signed_pct). The planted fault miller_array fails
        the bandwidth row and the model's own bandwidth row, so the model is
        seen to follow its blocks.
@@ -149,7 +151,7 @@ stated. The crossings are recorded in doc/crossings.rst.
        raises gm6.
      - loop testbench gain rows, with known-answer cases loop_loaded_gain,
        loop_loaded_half_gain and loop_low_gain. OTA2 reads 93.1 dB at worst,
-       met. OTA1 reads 77.4 to 80.3 dB, missed after three recorded attempts
+       met. OTA1 reads 81.9 to 84.9 dB, missed after three recorded attempts
        and pending.
    * - DR13
      - out - vmid took vdd's ripple at -43 dB at 100 Hz, -23 dB at 1 kHz and
@@ -169,14 +171,14 @@ stated. The crossings are recorded in doc/crossings.rst.
      - CMRR was judged at tt alone, and ff_hot_low_supply has about twice
        tt's common-mode gain.
      - stretch row unjudged at four corners
-     - The split showed the OTAs' common-mode error terms setting the worst
-       sample at every corner, not e. Two attempts on them (a pfet cascode on
+     - The split showed the OTAs' common-mode error terms and e sharing the
+       worst samples, with the OTA terms largest at ff_hot_low_supply. Two attempts on them (a pfet cascode on
        the pair, an lvt mirror load) did not reach 80 dB and were not
        adopted, and the stretch row stands in signoff/pending.
      - cmrr testbench, 30 samples at five corners, printing e and the split
        of the common-mode gain (ratio_term, vmid_term, ota1_term, ota2_term),
-       with known-answer cases cmrr_*. Worst of 30 samples: 76.6 dB at ff_hot_low_supply and 79.0 dB
-       at tt (datasheet, section CMRR).
+       with known-answer cases cmrr_*. Worst of 30 samples: 75.25 dB at ff_hot_low_supply (OTA1's
+       term) and 77.35 dB at tt (e = -0.40 %), datasheet, section CMRR.
    * - DR15
      - Kit poly resistors were read as silent in .noise, so the OTA's
        degeneration strings and Rz would be missing from the white floor.
@@ -199,7 +201,8 @@ stated. The crossings are recorded in doc/crossings.rst.
      - A sampling testbench resets the 10 pF and switches it across out and
        vmid through lvt transmission gates, at +10 and -10 mV of input.
      - project row acquisition_time (at most 200 us) at five corners,
-       143.0 us at worst (ss_cold) and 107.3 us at tt, with known-answer cases sampling_*
+       135.7 us at worst (ss_cold) and 100.9 us at tt, with known-answer cases
+       sampling_*
    * - DR17
      - out sits at vdd/2, so an ADC referred to vss reads the supply.
      - integration error

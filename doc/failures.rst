@@ -4,65 +4,22 @@ Failures
 Each design failure met on the way, with its cause and its fix. Figures are
 from the block's own testbench on the schematic unless stated.
 
-OTA DC gain with its real load (attempt 1)
-------------------------------------------
+OTA DC gain with its real load
+------------------------------
 
-- Symptom: OTA1 has 55 to 61 dB of DC gain with its 100 kOhm load and OTA2
-  84.0 dB at ff_hot, against the 86 dB of the op testbench rows (57.6 and
-  83.6 dB there at ff_hot).
-- Cause: OTA1's second stage drives R3 into OTA2's virtual ground, so its gain
-  is gm6 times about 98 kOhm (3.9 at tt, at most 10 in weak inversion at
-  3.5 uA). The first stage is held near the lvt pair's own gm/gds (below 480
-  in every bias swept), because the degenerated mirror is much stiffer than
-  the pair. OTA2's driver was kept at 4/4 um for the systematic offset, and an
-  8/8 um driver gives 85.6 dB but -146 uV of offset at ss_hot.
-- Fix: none yet. Both rows stay pending. A first-stage cascode does not fit
-  between the pair's source (0.977 V at ff_hot) and the degenerated load node
-  (about 0.75 V), so the next attempt is a higher R2 and R3 with the same unit
-  count.
-
-OTA DC gain with a longer pair and load (attempt 2)
----------------------------------------------------
-
-- Symptom: with the load at L = 10 um and the pair at the matching optimum of
-  L = 20 um, the DC gain rose by only 0.3 to 0.5 dB (OTA testbench during
-  design).
-- Cause: the second stage still sees 100 kOhm, and lengthening the first
-  stage's devices does not lift its gain by the factor that length alone
-  would suggest.
-- Fix: none. The longer pair doubled the input capacitance to 4 pF, which
-  moves OTA1's fb1 pole down, so the pair stays at L = 10 um and the load at
-  L = 5 um, and the op testbench rows stay pending.
-
-OTA DC gain with its real load (attempt 3)
-------------------------------------------
-
-- Symptom: with the load at 40/7 um, a 0.10 V degeneration drop, a 24/4 um
-  driver and ten second-stage load units (5 uA), OTA1 reaches 64.6 to
-  67.7 dB with R3 = 100 kOhm and 77.4 to 80.3 dB with R3 = 0.5 MOhm, the
-  network's value since, against 86 dB (extracted OTA). OTA2 now reaches 90.1 dB or more at every
-  corner (loop testbench, Tian loop gain over the feedback factor).
-- Cause: four limits stack up.
-
-  - The lvt pair's gm/gds at 0.39 uA a unit is 380 at a Vsd of 0.43 V,
-    440 at 0.5 V and about 500 at 0.7 V, and it is the same for L = 10, 15
-    and 20 um at equal W/L, because the kit's long-channel bin scales with
-    W/L alone. Longer devices buy nothing, which also explains attempt 2.
-  - The degenerated load adds about as much output conductance as the pair
-    (gds4/(1 + gm4 R) of 60 to 80 nS against a gds2 near 55 nS), so the
-    first stage gives 46 to 48 dB.
-  - OTA1's second stage gains gm6 (R3 || ro6 || ro7), with ro6 || ro7 near
-    2.3 MOhm, so 19 dB at R3 = 100 kOhm and 32 dB at 0.5 MOhm.
-  - More second-stage current gives about 2.7 dB a doubling (76.9, 79.8
-    and 81.6 dB at 4, 6 and 8 uA, ff_hot_low_supply, R3 = 0.5 MOhm),
-    because ro6 falls as gm6 rises. With gm6 at its weak-inversion limit
-    and ideal loads, the stage stack reaches 86.6 dB at R3 = 0.5 MOhm and
-    72.7 dB at 100 kOhm.
-
-- Fix: none within this topology and current. A first-stage cascode does not
-  fit the headroom (attempt 1), and an R3 of about 2 MOhm, which the stack
-  would need, puts R4's body capacitance into OTA2's loop. The row
-  dc_gain_ota1 stays pending with its best figure. OTA2's row is met.
+- Symptom: dc_gain_ota1 misses its 86 dB at every corner. It now reads 84.9 dB
+  at tt and 81.9 dB at ff_hot_low_supply with R3 = 1 MOhm (loop testbench,
+  OTA extracted), and read 77.4 to 80.3 dB with R3 = 0.5 MOhm.
+- Cause: the lvt pair's gm/gds and the degenerated load hold the first stage
+  near 47 dB, and OTA1's second stage gains gm6 times R3 into OTA2's virtual
+  ground.
+- Fix: none within this topology and current, after three recorded attempts,
+  each in a record of its own: a higher R2 and R3 with the first stage as it
+  was (doc/records/dc_gain_ota1_attempt1.rst), a longer pair and load
+  (doc/records/dc_gain_ota1_attempt2.rst), and the load, driver and
+  second-stage current resized (doc/records/dc_gain_ota1_attempt3.rst). The
+  row is marked out of reach with those records and stays pending with its
+  best figure. OTA2's row is met.
 
 Pair Vsd at low supply, hot and low common mode
 -----------------------------------------------
@@ -540,7 +497,14 @@ Model fit with capacitors across the arms
   at 0.6 V instead, and OTA2's term is 1.6e-3 (cmrr testbench with the OTAs'
   internal nodes measured, no mismatch, OTA extracted).
 - Fix: none. Two attempts on the OTA follow. The row is a stretch row and
-  gates nothing.
+  gates nothing, and it stands in signoff/pending.
+- Later: C3 and C4 in the network draw mismatch of their own, so the last
+  signoff run has a new set of 30 samples. There e has a sigma of 0.154 %,
+  sample 25 (e = -0.40 %) is the worst at tt, ss_hot and ff_hot (77.35,
+  77.33 and 76.73 dB), and the worst overall is sample 20 at
+  ff_hot_low_supply, 75.25 dB with e = -0.27 % and OTA1's term at 3.1e-3.
+  4, 4, 4, 7 and 11 samples fall below 80 dB at tt, ss_cold, ss_hot, ff_hot
+  and ff_hot_low_supply (datasheet, section CMRR).
 
 CMRR with a pfet cascode on the pair (attempt 1)
 -------------------------------------------------

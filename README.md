@@ -26,36 +26,40 @@ Figures come from the last `signoff run` of each configuration named in the tabl
 
 | Row | Limit | Typical (tt) | Worst | At | From | Testbench | Configuration |
 |---|---|---|---|---|---|---|---|
-| input_noise | at most 5 uVrms | 1.382 uVrms | 1.493 uVrms | ss_hot | transistors, OTA extracted, other blocks schematic | noise | signoff/tamgauge.toml |
-| input_noise_stretch | at most 3 uVrms (stretch) | 1.382 uVrms | 1.493 uVrms | ss_hot | transistors, OTA extracted, other blocks schematic | noise | signoff/tamgauge.toml |
+| input_noise | at most 5 uVrms | 1.411 uVrms | 1.534 uVrms | ss_hot | transistors, OTA extracted, other blocks schematic | noise | signoff/tamgauge.toml |
+| input_noise_stretch | at most 3 uVrms (stretch) | 1.411 uVrms | 1.534 uVrms | ss_hot | transistors, OTA extracted, other blocks schematic | noise | signoff/tamgauge.toml |
 | supply_current | at most 40 uA | 21.38 uA | 21.38 uA | tt | transistors, OTA extracted, other blocks schematic | supply | signoff/tamgauge.toml |
-| gain_error | -3 to 3 % | -0.118 % | -0.2022 % | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | gain | signoff/tamgauge.toml |
-| offset_sigma | at most 1.5 mV, sigma of 30 | 0.6031 mV | 0.6141 mV | ss_cold, sigma of 30 samples | transistors, OTA extracted, other blocks schematic | offset | signoff/tamgauge.toml |
-| bandwidth | at least 2 kHz | 7.372 kHz | 5.844 kHz | ss_cold | transistors, OTA extracted, other blocks schematic | ac | signoff/tamgauge.toml |
-| phase_margin_ota1 | at least 55 deg | 75.55 deg | 72.37 deg | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | loop | signoff/tamgauge.toml |
-| phase_margin_ota2 | at least 55 deg | 82.02 deg | 81.61 deg | ss_hot | transistors, OTA extracted, other blocks schematic | loop | signoff/tamgauge.toml |
-| phase_margin_buffer | at least 55 deg | 68.26 deg | 65.02 deg | ff_hot | transistors, OTA extracted, other blocks schematic | loop | signoff/tamgauge.toml |
-| reference_startup | at most 100 us | 12.1 us | 13.52 us | ss_cold | transistors, OTA extracted, other blocks schematic | startup | signoff/tamgauge.toml |
-| cmrr | at least 80 dB, every sample of 30 (stretch) | 80.07 dB | 80.07 dB | tt sample 7 | transistors, OTA extracted, other blocks schematic | cmrr | signoff/tamgauge.toml |
-| channel_typical | at most 3 % | 0.2137 % | 0.2137 % | tt | transistors, OTA extracted, other blocks schematic | channel | signoff/tamgauge.toml |
-| channel | at most 3 % | 0.2137 % | 0.3428 % | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | channel | signoff/tamgauge.toml |
-| model_bandwidth | at most 10 % | 0.5808 % | 0.913 % | ff_hot | model against transistors, OTA extracted, other blocks schematic | model | signoff/tamgauge.toml |
+| gain_error | -3 to 3 % | -0.1101 % | -0.1914 % | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | gain | signoff/tamgauge.toml |
+| offset_sigma | at most 1.5 mV, sigma of 30 | 0.7196 mV | 0.7305 mV | ss_cold, sigma of 30 samples | transistors, OTA extracted, other blocks schematic | offset | signoff/tamgauge.toml |
+| bandwidth | at least 2 kHz | 7.22 kHz | 5.675 kHz | ss_cold | transistors, OTA extracted, other blocks schematic | ac | signoff/tamgauge.toml |
+| phase_margin_ota1 | at least 55 deg | 74.57 deg | 71.16 deg | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | loop | signoff/tamgauge.toml |
+| phase_margin_ota2 | at least 55 deg | 83.97 deg | 83.25 deg | ff_hot | transistors, OTA extracted, other blocks schematic | loop | signoff/tamgauge.toml |
+| phase_margin_buffer | at least 55 deg | 70.82 deg | 67.24 deg | ff_hot | transistors, OTA extracted, other blocks schematic | loop | signoff/tamgauge.toml |
+| reference_startup | at most 100 us | 12.1 us | 13.48 us | ss_cold | transistors, OTA extracted, other blocks schematic | startup | signoff/tamgauge.toml |
+| cmrr | at least 80 dB, every sample of 30 (stretch) | 77.35 dB | 75.25 dB | ff_hot_low_supply sample 20 | transistors, OTA extracted, other blocks schematic | cmrr | signoff/tamgauge.toml |
+| channel_typical | at most 3 % | 0.1988 % | 0.1988 % | tt | transistors, OTA extracted, other blocks schematic | channel | signoff/tamgauge.toml |
+| channel | at most 3 % | 0.1988 % | 0.3249 % | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | channel | signoff/tamgauge.toml |
+| model_bandwidth | at most 10 % | 1.089 % | 2.264 % | ff_hot | model against transistors, OTA extracted, other blocks schematic | model | signoff/tamgauge.toml |
 | op_margin_ota1 | at least 50 mV | 401.9 mV | 209.5 mV | ss_cold | transistors, OTA extracted, other blocks schematic | op | signoff/tamgauge.toml |
-| op_margin_ota2 | at least 50 mV | 451 mV | 209.5 mV | ss_cold | transistors, OTA extracted, other blocks schematic | op | signoff/tamgauge.toml |
+| op_margin_ota2 | at least 50 mV | 451.1 mV | 209.5 mV | ss_cold | transistors, OTA extracted, other blocks schematic | op | signoff/tamgauge.toml |
 | op_margin_buffer | at least 50 mV | 336 mV | 188.8 mV | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | op | signoff/tamgauge.toml |
 | op_margin_bias | at least 50 mV | 483.5 mV | 261.5 mV | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | op | signoff/tamgauge.toml |
-| dc_gain_ota1 | at least 86 dB | 80.32 dB | 77.35 dB | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | loop | signoff/tamgauge.toml |
-| dc_gain_ota2 | at least 86 dB | 95.53 dB | 93.06 dB | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | loop | signoff/tamgauge.toml |
-| model_own_bandwidth | at least 2 kHz | 7.33 kHz | 5.822 kHz | ss_cold | model fitted to the blocks, OTA extracted | model | signoff/tamgauge.toml |
-| model_noise | at most 10 % | 0.2949 % | 0.3847 % | ff_hot_low_supply | model against transistors, OTA extracted, other blocks schematic | model | signoff/tamgauge.toml |
-| model_gain | at most 0.5 % | 0.02563 % | 0.08076 % | ff_hot_low_supply | model against transistors, OTA extracted, other blocks schematic | model | signoff/tamgauge.toml |
-| ota_phase_margin | at least 55 deg | 75.9 deg | 71.2 deg | ff_hot_low_supply | OTA extracted, kit resistors | ota_loop | signoff/tamgauge_ota.toml |
+| dc_gain_ota1 | at least 86 dB | 84.87 dB | 81.93 dB | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | loop | signoff/tamgauge.toml |
+| dc_gain_ota2 | at least 86 dB | 95.95 dB | 93.49 dB | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | loop | signoff/tamgauge.toml |
+| psrr_100hz | at least 74 dB | 77.13 dB | 74.95 dB | ss_cold | transistors, OTA extracted, other blocks schematic | psrr | signoff/tamgauge.toml |
+| psrr_1khz | at least 54 dB | 57.11 dB | 54.92 dB | ss_cold | transistors, OTA extracted, other blocks schematic | psrr | signoff/tamgauge.toml |
+| psrr_100khz | at least 20 dB | 24.56 dB | 24.06 dB | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | psrr | signoff/tamgauge.toml |
+| acquisition_time | at most 200 us | 100.9 us | 135.7 us | ss_cold | transistors, OTA extracted, other blocks schematic | sampling | signoff/tamgauge.toml |
+| model_own_bandwidth | at least 2 kHz | 7.299 kHz | 5.695 kHz | ss_cold | model fitted to the blocks, OTA extracted | model | signoff/tamgauge.toml |
+| model_noise | at most 10 % | 0.2495 % | 0.3275 % | ff_hot_low_supply | model against transistors, OTA extracted, other blocks schematic | model | signoff/tamgauge.toml |
+| model_gain | at most 0.5 % | 0.02743 % | 0.08136 % | ff_hot_low_supply | model against transistors, OTA extracted, other blocks schematic | model | signoff/tamgauge.toml |
+| ota_phase_margin | at least 55 deg | 65.16 deg | 60.54 deg | ff_hot_low_supply | OTA extracted, kit resistors | ota_loop | signoff/tamgauge_ota.toml |
 
 <!-- results end -->
 
-dc_gain_ota1 is missed at every corner after three recorded attempts (doc/failures.rst) and stands in signoff/pending. The datasheet (doc/datasheet.rst) gives the model's parameters per corner, the plots and the noise record.
+dc_gain_ota1 is missed at every corner after three recorded attempts (doc/records/) and stands in signoff/pending, marked out of reach. The CMRR stretch row misses its 80 dB in some samples at every corner and stands there too (doc/datasheet.rst, section CMRR). The datasheet (doc/datasheet.rst) gives the model's parameters per corner, the plots and the noise record.
 
-The drawn OTA (`signoff run signoff/tamgauge_ota.toml`) has no DRC error in the kit's KLayout deck or in Magic, matches its schematic in LVS, and covers 38,231 um2. Rows that are missed or not built yet are listed with their reasons in signoff/pending, which CI prints.
+The drawn OTA (`signoff run signoff/tamgauge_ota.toml`) has no DRC error in the kit's KLayout deck or in Magic, matches its schematic in LVS, and covers 38,460 um2. Rows that are missed or not built yet are listed with their reasons in signoff/pending, which CI prints.
 
 The input common-mode range is 0.45 to 0.55 V (bridge excitation 0.9 to 1.1 V). Over it the channel error stays within 0.40 % and the gain error within 0.23 % at all five corners (`make cmrange`, recorded in doc/crossings.rst).
 
