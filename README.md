@@ -77,7 +77,7 @@ The project needs these on the machine:
 | gnuplot (gnuplot-nox) | `make plots` and `make noise-record`, which install it when it is missing |
 | a Python with the klayout module | `make layout-image` only ($PYTHON_EXE) |
 
-The SKY130 kit must be installed as sky130A under $PDK_ROOT, which defaults to /opt/pdk. `signoff`, the sign-off command, comes with the machine (on the PATH as /usr/local/bin/signoff), and this project only calls it. .ci/run installs the Debian packages it uses, stops at once when a tool or the kit is missing, and then runs `make test`, which took TEST_TIME on 8 cores.
+The SKY130 kit must be installed as sky130A under $PDK_ROOT, which defaults to /opt/pdk. `signoff`, the sign-off command, comes with the machine (on the PATH as /usr/local/bin/signoff), and this project only calls it. .ci/run installs the Debian packages it uses, stops at once when a tool or the kit is missing, and then runs `make test`, which took about 18 minutes on 8 cores.
 
 The verdicts read as follows here:
 - SIGNOFF PASS is the only verdict that is signed off. The drawn OTA (signoff/tamgauge_ota.toml) ends PASS.
