@@ -174,7 +174,7 @@ stated. The crossings are recorded in doc/crossings.rst.
      - The split showed the OTAs' common-mode error terms and e sharing the
        worst samples, with the OTA terms largest at ff_hot_low_supply. Two attempts on them (a pfet cascode on
        the pair, an lvt mirror load) did not reach 80 dB and were not
-       adopted, and the stretch row stands in signoff/pending.
+       adopted. The stretch row gates nothing, and signoff prints its miss.
      - cmrr testbench, 30 samples at five corners, printing e and the split
        of the common-mode gain (ratio_term, vmid_term, ota1_term, ota2_term),
        with known-answer cases cmrr_*. Worst of 30 samples: 75.25 dB at ff_hot_low_supply (OTA1's

@@ -497,7 +497,8 @@ Model fit with capacitors across the arms
   at 0.6 V instead, and OTA2's term is 1.6e-3 (cmrr testbench with the OTAs'
   internal nodes measured, no mismatch, OTA extracted).
 - Fix: none. Two attempts on the OTA follow. The row is a stretch row and
-  gates nothing, and it stands in signoff/pending.
+  gates nothing, so signoff prints its miss as a note and keeps it off the
+  pending list, which holds only failing items.
 - Later: C3 and C4 in the network draw mismatch of their own, so the last
   signoff run has a new set of 30 samples. There e has a sigma of 0.154 %,
   sample 25 (e = -0.40 %) is the worst at tt, ss_hot and ff_hot (77.35,

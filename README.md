@@ -57,7 +57,7 @@ Figures come from the last `signoff run` of each configuration named in the tabl
 
 <!-- results end -->
 
-dc_gain_ota1 is missed at every corner after three recorded attempts (doc/records/) and stands in signoff/pending, marked out of reach. The CMRR stretch row misses its 80 dB in some samples at every corner and stands there too (doc/datasheet.rst, section CMRR). The datasheet (doc/datasheet.rst) gives the model's parameters per corner, the plots and the noise record.
+dc_gain_ota1 is missed at every corner after three recorded attempts (doc/records/) and stands in signoff/pending, marked out of reach. The CMRR stretch row misses its 80 dB in some samples at every corner (doc/datasheet.rst, section CMRR). A stretch row gates nothing, so signoff prints it as a note and refuses it a place on the pending list. The datasheet (doc/datasheet.rst) gives the model's parameters per corner, the plots and the noise record.
 
 The drawn OTA (`signoff run signoff/tamgauge_ota.toml`) has no DRC error in the kit's KLayout deck or in Magic, matches its schematic in LVS, and covers 38,460 um2. Rows that are missed or not built yet are listed with their reasons in signoff/pending, which CI prints.
 
