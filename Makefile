@@ -12,26 +12,28 @@ all: netlists
 netlists: $(GENERATED)
 
 spice/tamgauge_gain_network.spice: scripts/gain_network.tcl
-	$(TCLSH) scripts/gain_network.tcl $@
+	$(TCLSH) scripts/gain_network.tcl $(GENERATED)
 
 # The committed copies must be what the scripts type out.
 check-generated:
-	$(TCLSH) scripts/gain_network.tcl spice/tamgauge_gain_network.spice
+	$(TCLSH) scripts/gain_network.tcl $(GENERATED)
 	git diff --exit-code -- $(GENERATED)
 
-# OTA LAYOUT
-# Magic refuses to write over an old GDS, so it is removed first.
+# LAYOUT
+# Each block's script sources layout/draw.tcl. Magic refuses to write over an
+# old GDS, so it is removed first.
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+LAYOUTS := $(patsubst %,build/layout/%.gds,$(basename $(notdir $(wildcard layout/tamgauge_*.tcl))))
 
-layout: build/layout/tamgauge_ota.gds
+layout: $(LAYOUTS)
 
-build/layout/tamgauge_ota.gds: layout/tamgauge_ota.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f $@
-	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tamgauge_ota.tcl > magic.log 2>&1 < /dev/null
-	@grep -E "bbox|drc:" build/layout/magic.log || true
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
+	@grep -E "bbox|drc:" build/layout/$*.log || true
 	test -s $@
 
 layout-image: doc/tamgauge_ota_layout.png
