@@ -1,18 +1,16 @@
 tamgauge loop: Tian's probe at each amplifier's output in the closed channel
 .include benches/bridge.spice
-.include spice/tamgauge_midrail.spice
-* The midrail file is included whole because this testbench places its
-* divider and buffer apart, which the cell list alone does not bring in.
 vsig inp bridge_p dc 0
 
 * CHANNEL WITH PROBES
 * The channel is wired here from its blocks so that a probe can sit at each
-* amplifier's output. Each probe is a 0 V source from the output to its load
-* and a 0 A source into the output, used only for the AC runs. They are the
-* one ideal element between blocks, and only this testbench has them.
+* amplifier's output. The mid-rail buffer's loop opens at its cell's ports,
+* where vmid_sense takes the loaded vmid. Each probe is a 0 V source from
+* the output to its load and a 0 A source into the output, used only for the
+* AC runs. They are the one ideal element between blocks, and only this
+* testbench has them.
 xbias vdd 0 ibias_ota1 ibias_ota2 ibias_mid tamgauge_bias
-xdivider vdd 0 tap tamgauge_midrail_divider
-xbuffer vdd 0 ibias_mid tap vmid buffer_drive tamgauge_midrail_buffer
+xmid vdd 0 ibias_mid buffer_drive vmid tamgauge_midrail
 xota1 vdd 0 inn fb1 ota1_drive ibias_ota1 tamgauge_ota
 xota2 vdd 0 inp fb2 ota2_drive ibias_ota2 tamgauge_ota
 xnetwork v1 fb1 vmid fb2 out 0 tamgauge_gain_network

@@ -14,9 +14,11 @@ vprobe_fb1 probe_fb1 0 dc 0
 vprobe_vmid probe_vmid 0 dc 0
 vprobe_fb2 probe_fb2 0 dc 0
 vprobe_out probe_out 0 dc 0
-xdivider_probe probe_supply 0 probe_tap tamgauge_midrail_divider
+* The divider is read through a second mid-rail cell with its buffer
+* unbiased: its supply current and its labelled tap give the two halves.
+xmid_probe probe_supply 0 0 probe_buffer probe_buffer tamgauge_midrail
 vprobe_supply probe_supply 0 dc 1
-vprobe_tap probe_tap 0 dc 0
+vprobe_buffer probe_buffer 0 dc 0
 
 * The OTAs' well strings are read in the circuit, from the drop that a
 * current drawn out of each well adds. Only junction leakage flows there.
@@ -56,29 +58,28 @@ set num_threads=1
 op
 let r2 = 0.1/abs(i(vprobe_fb1))
 let r3 = 0.1/abs(i(vprobe_fb2))
-let upper = 1/abs(i(vprobe_supply))
+let divider_current = abs(i(vprobe_supply))
+let upper = (1 - v(xmid_probe.tap))/divider_current
+let lower = v(xmid_probe.tap)/divider_current
 set r2 = "$&r2"
 set r3 = "$&r3"
 set upper = "$&upper"
+set lower = "$&lower"
 alter vprobe_v1 dc=0
 alter vprobe_vmid dc=0.1
 alter vprobe_out dc=0.1
-alter vprobe_tap dc=1
 op
 let r1 = 0.1/abs(i(vprobe_fb1))
 let r4 = 0.1/abs(i(vprobe_fb2))
-let lower = 1/abs(i(vprobe_tap))
 let well1_rest = v(xchannel.xota1.well)
 let well2_rest = v(xchannel.xota2.well)
 set well1_rest = "$&well1_rest"
 set well2_rest = "$&well2_rest"
 set r1 = "$&r1"
 set r4 = "$&r4"
-set lower = "$&lower"
 alter vprobe_v1 dc=0.1
 alter vprobe_vmid dc=0
 alter vprobe_out dc=0
-alter vprobe_tap dc=0
 
 * WELL STRINGS
 alter iprobe_well1 dc=1n

@@ -1,5 +1,6 @@
 tamgauge op: headroom of every transistor in the running channel
 .include benches/bridge.spice
+.include benches/reference_probe.spice
 .include spice/tamgauge_channel.spice
 
 * A short instance name keeps the block paths readable in the margin
@@ -13,7 +14,7 @@ set num_threads=1
 op
 
 * A dead reference gives margins that mean nothing, so print none.
-let reference_ua = @m.xc.xbias.xcore.msky130_fd_pr__nfet_01v8[id]*1e6
+let reference_ua = v(xc.xbias.degen)*abs(i(vstring_probe))/v(string_probe)*1e6
 echo "reference current $&reference_ua uA"
 if (reference_ua < 0.30) | (reference_ua > 0.85)
   echo "op: reference current outside 0.30 to 0.85 uA, no figure"
@@ -22,9 +23,9 @@ end
 
 * MARGIN TABLE
 * scripts/op_margins.tcl takes the least Vds - Vdsat of each block from this
-* table, by instance path, so an extracted OTA with renumbered devices is
-* read the same way as its schematic. Drawn dummies, with no voltage across
-* them and no current, are left out there.
+* table, by block prefix, so extracted blocks with renumbered devices are
+* read the same way as schematics. Devices that sit off by design (dummies
+* and the start-up once the core runs) are left out there by their current.
 show m : vds vdsat id
 .endc
 .end

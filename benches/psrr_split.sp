@@ -1,22 +1,17 @@
 tamgauge psrr_split: supply rejection of each path alone
 .include benches/bridge.spice
-.include spice/tamgauge_midrail.spice
-* The midrail file is included whole because this testbench places its
-* divider and buffer apart, which the cell list alone does not bring in.
 vsig inp bridge_p dc 0 ac 0
 
 * CHANNEL WITH ONE SUPPLY A BLOCK
 * Each block takes vdd through its own 0 V source, so one AC run can ripple
 * one block's supply alone. They carry no DC and only this testbench has them.
-vdd_divider supply_divider vdd dc 0 ac 0
-vdd_buffer supply_buffer vdd dc 0 ac 0
+vdd_midrail supply_midrail vdd dc 0 ac 0
 vdd_bias supply_bias vdd dc 0 ac 0
 vdd_ota1 supply_ota1 vdd dc 0 ac 0
 vdd_ota2 supply_ota2 vdd dc 0 ac 0
 
 xbias supply_bias 0 ibias_ota1 ibias_ota2 ibias_mid tamgauge_bias
-xdivider supply_divider 0 tap tamgauge_midrail_divider
-xbuffer supply_buffer 0 ibias_mid tap vmid vmid tamgauge_midrail_buffer
+xmid supply_midrail 0 ibias_mid vmid vmid tamgauge_midrail
 xota1 supply_ota1 0 inn fb1 v1 ibias_ota1 tamgauge_ota
 xota2 supply_ota2 0 inp fb2 out ibias_ota2 tamgauge_ota
 xnetwork v1 fb1 vmid fb2 out 0 tamgauge_gain_network
@@ -47,7 +42,7 @@ end
 
 * ONE SUPPLY AT A TIME
 * Each gain is out - vmid per volt of that block's supply.
-foreach block divider buffer bias ota1 ota2
+foreach block midrail bias ota1 ota2
   alter vdd_{$block} acmag=1
   ac dec 40 10 1meg
   alter vdd_{$block} acmag=0
@@ -67,11 +62,11 @@ foreach block ota1 ota2
 end
 
 * PATHS
-* A well's term is its gain times the ripple that reaches it through the
+* The mid-rail cell's divider and buffer share its supply pin, so the vmid
+* path is the two together. A well's term is its gain times the ripple that reaches it through the
 * well filter; the rest of an OTA's supply gain is its second stage and
 * mirrors. The well's gain alone is what a well on vdd would give.
-let path_vmid = {$plot_divider}.gain
-let path_buffer = {$plot_buffer}.gain
+let path_vmid = {$plot_midrail}.gain
 let path_bias = {$plot_bias}.gain
 let path_well1 = {$plot_well_ota1}.gain*{$plot_ota1}.well_ota1
 let path_well2 = {$plot_well_ota2}.gain*{$plot_ota2}.well_ota2
@@ -79,11 +74,11 @@ let path_stage1 = {$plot_ota1}.gain - path_well1
 let path_stage2 = {$plot_ota2}.gain - path_well2
 let path_raw1 = {$plot_well_ota1}.gain
 let path_raw2 = {$plot_well_ota2}.gain
-let path_total = path_vmid + path_buffer + path_bias + {$plot_ota1}.gain + {$plot_ota2}.gain
+let path_total = path_vmid + path_bias + {$plot_ota1}.gain + {$plot_ota2}.gain
 let gain_differential = {$differential_plot}.differential
 
 * Each path's rejection, input-referred, and the phase of its supply gain
-foreach path vmid buffer bias well1 well2 raw1 raw2 stage1 stage2 total
+foreach path vmid bias well1 well2 raw1 raw2 stage1 stage2 total
   let rejection = db(gain_differential) - db(path_{$path})
   let phase = 180/pi*cph(path_{$path})
   foreach point 100 1k 100k

@@ -1,5 +1,6 @@
 tamgauge supply: settled supply current after the ramp
 .include benches/bridge.spice
+.include benches/reference_probe.spice
 .include spice/tamgauge_channel.spice
 
 xchannel vdd 0 inp inn out vmid tamgauge_channel
@@ -7,12 +8,12 @@ vsig inp bridge_p dc 0
 
 .control
 set num_threads=1
-save i(vsupply) @m.xchannel.xbias.xcore.msky130_fd_pr__nfet_01v8[id]
+save i(vsupply) v(xchannel.xbias.degen) i(vstring_probe) v(string_probe)
 tran 1u 600u 0 2u
 
 let supply_current = 1e99
 meas tran supply_current avg i(vsupply) from=500u to=600u
-let reference = @m.xchannel.xbias.xcore.msky130_fd_pr__nfet_01v8[id]
+let reference = v(xchannel.xbias.degen)*abs(i(vstring_probe))/v(string_probe)
 let reference_final = reference[length(reference) - 1]
 if supply_current = 1e99
   echo "supply: the settled window was not measured"

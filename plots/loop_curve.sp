@@ -1,8 +1,5 @@
 tamgauge loop_curve: Tian's loop gain of OTA1 in the closed channel, written out as a curve
 .include benches/bridge.spice
-.include spice/tamgauge_midrail.spice
-* The midrail file is included whole because this testbench places its
-* divider and buffer apart, which the cell list alone does not bring in.
 vsig inp bridge_p dc 0
 
 * CHANNEL WITH PROBES
@@ -10,8 +7,7 @@ vsig inp bridge_p dc 0
 * amplifier's output to its load and a 0 A source into the output. Only
 * OTA1's pair is driven here.
 xbias vdd 0 ibias_ota1 ibias_ota2 ibias_mid tamgauge_bias
-xdivider vdd 0 tap tamgauge_midrail_divider
-xbuffer vdd 0 ibias_mid tap vmid buffer_drive tamgauge_midrail_buffer
+xmid vdd 0 ibias_mid buffer_drive vmid tamgauge_midrail
 xota1 vdd 0 inn fb1 ota1_drive ibias_ota1 tamgauge_ota
 xota2 vdd 0 inp fb2 ota2_drive ibias_ota2 tamgauge_ota
 xnetwork v1 fb1 vmid fb2 out 0 tamgauge_gain_network

@@ -16,9 +16,9 @@ vprobe_fb1 probe_fb1 0 dc 0
 vprobe_vmid probe_vmid 0 dc 0
 vprobe_fb2 probe_fb2 0 dc 0
 vprobe_out probe_out 0 dc 0
-xdivider_probe probe_supply 0 probe_tap tamgauge_midrail_divider
+xmid_probe probe_supply 0 0 probe_buffer probe_buffer tamgauge_midrail
 vprobe_supply probe_supply 0 dc 1
-vprobe_tap probe_tap 0 dc 0
+vprobe_buffer probe_buffer 0 dc 0
 
 .control
 set num_threads=1
@@ -27,25 +27,24 @@ set num_threads=1
 op
 let r2 = 0.1/abs(i(vprobe_fb1))
 let r3 = 0.1/abs(i(vprobe_fb2))
-let divider_upper = 1/abs(i(vprobe_supply))
+let divider_current = abs(i(vprobe_supply))
+let divider_upper = (1 - v(xmid_probe.tap))/divider_current
+let divider_lower = v(xmid_probe.tap)/divider_current
 set r2 = "$&r2"
 set r3 = "$&r3"
 set divider_upper = "$&divider_upper"
+set divider_lower = "$&divider_lower"
 alter vprobe_v1 dc=0
 alter vprobe_vmid dc=0.1
 alter vprobe_out dc=0.1
-alter vprobe_tap dc=1
 op
 let r1 = 0.1/abs(i(vprobe_fb1))
 let r4 = 0.1/abs(i(vprobe_fb2))
-let divider_lower = 1/abs(i(vprobe_tap))
 set r1 = "$&r1"
 set r4 = "$&r4"
-set divider_lower = "$&divider_lower"
 alter vprobe_v1 dc=0.1
 alter vprobe_vmid dc=0
 alter vprobe_out dc=0
-alter vprobe_tap dc=0
 
 * TRANSISTOR NOISE
 noise v(out) vsig dec 20 0.1 10

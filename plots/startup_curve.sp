@@ -1,5 +1,6 @@
 tamgauge startup_curve: reference current after a 10 us supply ramp, written out as a curve
 .include benches/bridge.spice
+.include benches/reference_probe.spice
 .include spice/tamgauge_channel.spice
 
 xchannel vdd 0 inp inn out vmid tamgauge_channel
@@ -7,10 +8,10 @@ vsig inp bridge_p dc 0
 
 .control
 set num_threads=1
-save @m.xchannel.xbias.xcore.msky130_fd_pr__nfet_01v8[id]
+save v(xchannel.xbias.degen) i(vstring_probe) v(string_probe)
 tran 0.2u 500u 0 0.5u
 
-let reference = @m.xchannel.xbias.xcore.msky130_fd_pr__nfet_01v8[id]
+let reference = v(xchannel.xbias.degen)*abs(i(vstring_probe))/v(string_probe)
 let last = length(reference) - 1
 let reference_final = reference[last]
 let reference_ua = reference_final*1e6

@@ -40,7 +40,7 @@ proc deck {shorted} {
     append text {
 vsupply vdd 0 dc {vdd}
 xbias vdd 0 ibias_ota1 ibias_ota2 ibias_mid tamgauge_bias
-xmid vdd 0 ibias_mid vmid tamgauge_midrail
+xmid vdd 0 ibias_mid vmid vmid tamgauge_midrail
 vin in 0 dc 0.5 ac 1
 xota vdd 0 in out out ibias_ota1 tamgauge_ota
 cload out 0 10p

@@ -3,13 +3,19 @@
 # Vds - Vdsat of each block as margin_BLOCK_mv.
 
 # BLOCKS
-# block, instance prefix, prefixes left out (devices meant to sit off)
+# block and instance prefix
 set blocks {
-    ota1 m.xc.xota1. {}
-    ota2 m.xc.xota2. {}
-    buffer m.xc.xmid. {}
-    bias m.xc.xbias. {m.xc.xbias.xstart m.xc.xbias.xsense}
+    ota1 m.xc.xota1.
+    ota2 m.xc.xota2.
+    buffer m.xc.xmid.
+    bias m.xc.xbias.
 }
+
+# A device that carries under 1 % of the reference current sits off by
+# design (a drawn dummy, or the start-up once the core runs) and has no
+# headroom to keep. Extraction renumbers devices, so this is judged by the
+# current alone, and each block's count of them is printed.
+set off_share 0.01
 
 proc fail {message} {
     puts stderr "op_margins: $message"
@@ -23,6 +29,18 @@ if {[catch {open $log} source]} {
 }
 set lines [split [read $source] \n]
 close $source
+
+# REFERENCE CURRENT
+set reference ""
+foreach line $lines {
+    if {[regexp {^reference current (\S+) uA} $line -> value]} {
+        set reference $value
+    }
+}
+if {![string is double -strict $reference] || $reference <= 0} {
+    fail "no reference current in $log"
+}
+set off_current [expr {$off_share * $reference * 1e-6}]
 
 # TABLE
 # Each table holds a device row, a model row and one row a parameter.
@@ -49,24 +67,17 @@ foreach {row values} [list vds $vds vdsat $vdsat id $current] {
 }
 
 # LEAST MARGIN OF EACH BLOCK
-foreach {block prefix left_out} $blocks {
+foreach {block prefix} $blocks {
     set least ""
-    set dummies 0
+    set off 0
     foreach device $devices drain $vds saturation $vdsat flow $current {
         if {[string first $prefix $device] != 0} continue
-        set skip 0
-        foreach other $left_out {
-            if {[string first $other $device] == 0} { set skip 1 }
-        }
-        if {$skip} continue
         if {![string is double -strict $drain] || ![string is double -strict $saturation]
                 || ![string is double -strict $flow] || [string match -nocase *nan* $drain$saturation$flow]} {
             fail "unreadable values for $device: $drain $saturation $flow"
         }
-
-        # a dummy: no voltage across it and no current through it
-        if {abs($drain) < 1e-6 && abs($flow) < 1e-12} {
-            incr dummies
+        if {abs($flow) < $off_current} {
+            incr off
             continue
         }
         set margin [expr {abs($drain) - abs($saturation)}]
@@ -76,8 +87,8 @@ foreach {block prefix left_out} $blocks {
         }
     }
     if {$least eq ""} {
-        fail "no device of $block ($prefix) in the table"
+        fail "no conducting device of $block ($prefix) in the table"
     }
     puts "margin_${block}_mv = [format %.4g [expr {$least*1e3}]]"
-    puts "least margin in $block at $least_device, $dummies dummies left out"
+    puts "least margin in $block at $least_device, $off devices off left out"
 }

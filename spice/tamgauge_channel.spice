@@ -1,6 +1,7 @@
 .subckt tamgauge_channel vdd vss inp inn out vmid
 xbias vdd vss ibias_ota1 ibias_ota2 ibias_mid tamgauge_bias
-xmid vdd vss ibias_mid vmid tamgauge_midrail
+* vmid_sense is the buffer's inverting input, closed on vmid here
+xmid vdd vss ibias_mid vmid vmid tamgauge_midrail
 
 * OTA1 follows inn, OTA2 takes inp
 xota1 vdd vss inn fb1 v1 ibias_ota1 tamgauge_ota

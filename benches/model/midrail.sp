@@ -1,16 +1,17 @@
 tamgauge model: level, output resistance and noise of the mid-rail reference
 vsupply vdd 0 dc {vdd}
 xbias vdd 0 ibias_ota1 ibias_ota2 ibias_mid tamgauge_bias
-xmid vdd 0 ibias_mid vmid tamgauge_midrail
+xmid vdd 0 ibias_mid vmid vmid tamgauge_midrail
 iload 0 vmid dc 0 ac 1
 
 * DIVIDER BODY NOISE
 * As in the noise testbench: res_xhigh_po's body is silent, so each half of
 * the divider gets a plain resistor of its probed value and a VCCS of minus
-* its conductance.
-xdivider_probe probe_supply 0 probe_tap tamgauge_midrail_divider
+* its conductance. The halves are read through a second mid-rail cell with
+* its buffer unbiased, from its supply current and its labelled tap.
+xmid_probe probe_supply 0 0 probe_buffer probe_buffer tamgauge_midrail
 vprobe_supply probe_supply 0 dc 1
-vprobe_tap probe_tap 0 dc 0
+vprobe_buffer probe_buffer 0 dc 0
 rnoise_upper vdd xmid.tap 1g
 gcancel_upper vdd xmid.tap vdd xmid.tap -1n
 rnoise_lower xmid.tap 0 1g
@@ -21,13 +22,11 @@ set num_threads=1
 op
 let ratio = v(vmid)/v(vdd)
 echo "mid_ratio = $&ratio"
-let upper = 1/abs(i(vprobe_supply))
+let divider_current = abs(i(vprobe_supply))
+let upper = (1 - v(xmid_probe.tap))/divider_current
+let lower = v(xmid_probe.tap)/divider_current
 set upper = "$&upper"
-alter vprobe_tap dc=1
-op
-let lower = 1/abs(i(vprobe_tap))
 set lower = "$&lower"
-alter vprobe_tap dc=0
 foreach value $upper $lower
   if ($value < 1k) | ($value > 10g)
     echo "midrail: a divider probe reads $value Ohm"

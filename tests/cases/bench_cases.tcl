@@ -41,7 +41,7 @@ case startup_dead_core startup {core_resistance 1e15} {{absent settle_us}}
 case startup_branch_on startup {start_gate 0} {{absent settle_us}}
 
 # 0.9 uA in each OTA stand-in, 0.9 uA in the midrail's, and the core's
-# (1.8 V - Vgs)/2 MOhm of about 0.6 uA
+# (1.8 V - Vgs)/2.6 MOhm of about 0.54 uA
 case supply_resistive supply {} {{idd_ua 3.1 3.5}}
 case supply_dead_core supply {core_resistance 1e15} {{absent idd_ua}}
 
@@ -50,14 +50,16 @@ case supply_dead_core supply {core_resistance 1e15} {{absent idd_ua}}
 # must equal the ideal-OTA figure: 57 nV/rtHz over 9.9 Hz, and 12.2 nV over
 # 9.9 Hz through the divider. Each OTA stand-in carries a kit-shaped
 # 16.255 kOhm in series with its input, 16.41 nV/rtHz at 27 C, and both
-# reach the input with a weight of one: 23.21 nV/rtHz, 73.0 nVrms.
+# reach the input with a weight of one: 23.21 nV/rtHz, 73.0 nVrms. The
+# bias stand-in's four string segments are kit res_high_po too, so six make
+# noise; the stand-in's legs carry none of theirs to the input.
 case noise_every_resistor noise {} {
     {vn_network_uvrms 0.174 0.184} {vn_network_by_hand_uvrms 0.174 0.184}
     {vn_divider_uvrms 0.0118 0.0125} {vn_ota_resistors_uvrms 0.0716 0.0745}
     {vn_uvrms 0.189 0.198} {vn_transistors_uvrms 0 0.001}
     {vn_no_resistors_uvrms 0 0.001}
     {white_network_nv 55.5 58.5} {white_ota_resistors_nv 22.7 23.7}
-    {vn_white_nv 61 64} {high_po_resistors 2 2} {xhigh_po_resistors 3 3}
+    {vn_white_nv 61 64} {high_po_resistors 6 6} {xhigh_po_resistors 3 3}
 }
 # Each stand-in well string (1 MOhm, 128.7 nV/rtHz) enters its OTA's input
 # at 0.01 by default, which the figures above carry as 1.8 nV/rtHz. At 0.1
@@ -177,16 +179,26 @@ case op_dead_core op {core_resistance 1e15} {{fails}}
 log_case op_table_short op op_table_short.log {{fails}}
 log_case op_table_missing op op_table_missing.log {{fails}}
 
+# A bias device in triode at 1.7 uV carries 2 pA, under 1 % of the 0.497 uA
+# reference, and is left out as off; at 10 nA it conducts and its -189 mV
+# counts. Without the reference current the rule has no scale and must fail.
+log_case op_off_device op op_table_off_device.log {
+    {margin_bias_mv 199 201} {margin_ota1_mv 253 255} {margin_buffer_mv 320 322}
+}
+log_case op_on_device op op_table_on_device.log {{margin_bias_mv -190 -188}}
+log_case op_no_reference op op_table_no_reference.log {{fails}}
+
 # Each stand-in OTA draws its 0.9 uA through rbias and its ibias pin, the
 # mid-rail stand-in 0.2 uA in its 9 MOhm divider, and the bias stand-in its
-# 0.9 uA sourcing leg and a core of (1.8 V - Vgs)/core_resistance.
+# 0.9 uA sourcing leg and a core of (1.8 V - Vgs)/(core_resistance + 0.6 MOhm
+# of string), about 0.54 uA at 2 MOhm and 0.97 uA at 1 MOhm.
 case currents_resistive currents {} {
     {idd_ota1_ua 0.88 0.92} {idd_ota2_ua 0.88 0.92} {ibias_ota1_ua 0.88 0.92}
-    {ibias_ota2_ua 0.88 0.92} {idd_midrail_ua 0.195 0.205} {idd_bias_ua 1.45 1.65}
-    {idd_total_ua 3.35 3.6}
+    {ibias_ota2_ua 0.88 0.92} {idd_midrail_ua 0.195 0.205} {idd_bias_ua 1.35 1.55}
+    {idd_total_ua 3.3 3.55}
 }
 case currents_strong_core currents {core_resistance 1meg} {
-    {idd_bias_ua 1.95 2.25} {idd_midrail_ua 0.195 0.205} {idd_ota1_ua 0.88 0.92}
+    {idd_bias_ua 1.75 2.0} {idd_midrail_ua 0.195 0.205} {idd_ota1_ua 0.88 0.92}
 }
 
 # The stand-in divider puts half of vdd's ripple on vmid, and out follows

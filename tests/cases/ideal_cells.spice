@@ -61,40 +61,40 @@ xdummy vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 .ends tamgauge_ota
 
 * BIAS
-* A kit nfet diode fed from vdd stands in for the core, and an nfet driven
-* from start_gate stands in for the start-up device, so the probes find both.
+* A kit nfet diode fed from vdd stands in for the core, over a copy of the
+* degeneration string so that degen carries the core current as it does in
+* the drawn block, and a pfet whose gate is sense (held at start_gate) stands
+* in for the start-up device.
 .subckt tamgauge_bias vdd vss ibias_ota1 ibias_ota2 ibias_mid
 rcore vdd core {core_resistance}
-xcore core core vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vstart_gate start_gate vss {start_gate}
-xstart vss start_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcore core core degen vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xstring1 degen string1 vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=78.66
+xstring2 string1 string2 vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=78.66
+xstring3 string2 string3 vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=78.66
+xstring4 string3 vss vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=78.66
+vstart_gate sense vss {start_gate}
+xstart vss sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 rleg1 ibias_ota1 vss 1meg
 rleg2 ibias_ota2 vss 1meg
 rlegm vdd ibias_mid 1meg
 .ends tamgauge_bias
 
 * MIDRAIL
-.subckt tamgauge_midrail vdd vss ibias vmid
-xdivider vdd vss tap tamgauge_midrail_divider
-xbuffer vdd vss ibias tap vmid vmid tamgauge_midrail_buffer
-.ends tamgauge_midrail
-
-.subckt tamgauge_midrail_divider vdd vss tap
+* One cell, as drawn: the divider into a one-pole buffer whose inverting
+* input is the vmid_sense pin.
+.subckt tamgauge_midrail vdd vss ibias vmid vmid_sense
 * Silent, as the bodies of the kit's res_xhigh_po are
 rupper vdd tap {9e6*(1 - midrail_ratio)} noisy=0
 rlower tap vss {9e6*midrail_ratio} noisy=0
-.ends tamgauge_midrail_divider
-
-.subckt tamgauge_midrail_buffer vdd vss ibias inp inn out
-gin 0 pole inp inn 1m
+gin 0 pole tap vmid_sense 1m
 rpole pole 0 1meg
 cpole pole 0 159.15p
 eout drive 0 pole 0 1
-rout drive out {midrail_output_resistance}
+rout drive vmid {midrail_output_resistance}
 rdiode ibias vss 1meg
 xdiode diode diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 idiode 0 diode 1u
-.ends tamgauge_midrail_buffer
+.ends tamgauge_midrail
 
 * NETWORK
 * Silent, as the bodies of the kit's res_xhigh_po are
