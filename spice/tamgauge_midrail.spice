@@ -1,28 +1,21 @@
-.subckt tamgauge_midrail vdd vss ibias vmid
-xdivider vdd vss tap tamgauge_midrail_divider
-xbuffer vdd vss ibias tap vmid vmid tamgauge_midrail_buffer
-cwiretap tap vss 5f $ estimate
-cwirevmid vmid vss 5f $ estimate
-.ends tamgauge_midrail
+.subckt tamgauge_midrail vdd vss ibias vmid vmid_sense
+* vmid_sense is the buffer's inverting input, brought out as a port. The level
+* above joins it to vmid, so that a testbench can open the buffer's loop at
+* the cell's ports.
 
-* The divider and the buffer are subcircuits of their own so that the loop
-* testbench can break the buffer's unity-gain loop at its output.
-.subckt tamgauge_midrail_divider vdd vss tap
 * DIVIDER
 * Four 1.125 MOhm units per half give 9 MOhm (0.2 uA) and keep the tap at
 * exactly half of vdd. The width of 0.69 um keeps the ratio sigma near 0.03 %.
-xrtop1 vdd top1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=356.6 $ 1.125 MOhm unit
-xrtop2 top1 top2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=356.6 $ 1.125 MOhm unit
-xrtop3 top2 top3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=356.6 $ 1.125 MOhm unit
-xrtop4 top3 tap vss sky130_fd_pr__res_xhigh_po w=0.69 l=356.6 $ 1.125 MOhm unit
-xrbottom1 tap bottom1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=356.6 $ 1.125 MOhm unit
-xrbottom2 bottom1 bottom2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=356.6 $ 1.125 MOhm unit
-xrbottom3 bottom2 bottom3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=356.6 $ 1.125 MOhm unit
-xrbottom4 bottom3 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=356.6 $ 1.125 MOhm unit
+xrtop1 vdd top1 vss sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=356.6 $ 1.125 MOhm unit
+xrtop2 top1 top2 vss sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=356.6 $ 1.125 MOhm unit
+xrtop3 top2 top3 vss sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=356.6 $ 1.125 MOhm unit
+xrtop4 top3 tap vss sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=356.6 $ 1.125 MOhm unit
+xrbottom1 tap bottom1 vss sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=356.6 $ 1.125 MOhm unit
+xrbottom2 bottom1 bottom2 vss sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=356.6 $ 1.125 MOhm unit
+xrbottom3 bottom2 bottom3 vss sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=356.6 $ 1.125 MOhm unit
+xrbottom4 bottom3 vss vss sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=356.6 $ 1.125 MOhm unit
 xctap tap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, 39 kHz pole with the 2.25 MOhm tap
-.ends tamgauge_midrail_divider
 
-.subckt tamgauge_midrail_buffer vdd vss ibias inp inn out
 * TAIL MIRROR
 * The tail runs at four times ibias (2 uA) and sees only 0.27 V at ss_cold.
 * W/L = 1 keeps its vdsat near 60 mV there.
@@ -36,8 +29,8 @@ xtail4 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 p
 * The load current in R1 sets most of the offset (about 40 mV per uA through
 * 1/gm), so the pair is kept in weak inversion. L = 6 um keeps the error from
 * the unequal drain voltages near +2 mV at tt, which partly cancels the load term.
-xinp mirror inp tail vss sky130_fd_pr__nfet_01v8_lvt w=30 l=6 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ weak inversion, 0.4 mV Vth sigma
-xinn out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=30 l=6 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matched to xinp
+xinp mirror tap tail vss sky130_fd_pr__nfet_01v8_lvt w=30 l=6 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ weak inversion, 0.4 mV Vth sigma
+xinn vmid vmid_sense tail vss sky130_fd_pr__nfet_01v8_lvt w=30 l=6 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matched to xinp
 
 * LOAD MIRROR
 * Interleave the diode and output units. L stays at 8 um because the gate
@@ -46,15 +39,11 @@ xloaddiode1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=8 nf=1 ad=
 xloaddiode2 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=8 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ load unit, 0.25 uA
 xloaddiode3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=8 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ load unit, 0.25 uA
 xloaddiode4 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=8 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ load unit, 0.25 uA
-xloadout1 out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=8 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ load unit, 0.25 uA
-xloadout2 out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=8 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ load unit, 0.25 uA
-xloadout3 out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=8 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ load unit, 0.25 uA
-xloadout4 out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=8 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ load unit, 0.25 uA
+xloadout1 vmid mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=8 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ load unit, 0.25 uA
+xloadout2 vmid mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=8 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ load unit, 0.25 uA
+xloadout3 vmid mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=8 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ load unit, 0.25 uA
+xloadout4 vmid mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=8 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ load unit, 0.25 uA
 
 * OUTPUT DECOUPLING
-xcmid out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds 62 deg margin with no wiring load
-
-* WIRE LOAD ESTIMATE
-cwiremirror mirror vss 5f $ estimate
-cwiretail tail vss 3f $ estimate
-.ends tamgauge_midrail_buffer
+xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds 62 deg margin with no wiring load
+.ends tamgauge_midrail
