@@ -12,10 +12,11 @@ vground fb2 0 dc 0.5
 vfar out 0 dc {vdd/2}
 
 * BIAS
-* Two 1.125 MOhm units of res_xhigh_po from vdd into the diode give about
-* 0.5 uA at tt, the current of the bias block.
-xrb_1 bias_supply rb_1 0 sky130_fd_pr__res_xhigh_po w=0.69 l=356.6
-xrb_2 rb_1 ibias 0 sky130_fd_pr__res_xhigh_po w=0.69 l=356.6
+* The bias block is not in this configuration, so two units of res_xhigh_po
+* from vdd into the buffer's diode stand in for it. They draw 0.50 uA at tt,
+* the bias block's current, and more at ff_hot, where the margin is least.
+xrb_1 bias_supply rb_1 0 sky130_fd_pr__res_xhigh_po w=0.69 l=385
+xrb_2 rb_1 ibias 0 sky130_fd_pr__res_xhigh_po w=0.69 l=385
 
 * The loop is opened between the vmid port and the net that carries the load
 * and vmid_sense.
