@@ -18,12 +18,13 @@ vfar out 0 dc {vdd/2}
 xrb_1 bias_supply rb_1 0 sky130_fd_pr__res_xhigh_po w=0.69 l=385
 xrb_2 rb_1 ibias 0 sky130_fd_pr__res_xhigh_po w=0.69 l=385
 
-* The loop is opened between the vmid port and the net that carries the load
-* and vmid_sense.
+* BUFFER
+* vmid_sense sits on the loaded net, so the probe below opens the loop at the
+* cell's ports.
 xmid vdd 0 ibias buffer_drive vmid tamgauge_midrail
 
 * LOAD
-* The channel's network holds the buffer with R1 and the balance capacitor
+* The channel's network loads the buffer through R1 and the balance capacitor
 * across it, from vmid to fb1. Its other pins sit at their channel levels.
 xnetwork v1 fb1 vmid fb2 out 0 tamgauge_gain_network
 .nodeset v(vmid)={vdd/2} v(buffer_drive)={vdd/2}
