@@ -1,15 +1,19 @@
 .subckt tamgauge_midrail vdd vss ibias vmid vmid_sense
+* vmid_sense is the buffer's inverting input, brought out as a port. The level
+* above joins it to vmid, so that a testbench can open the buffer's loop at
+* the cell's ports.
+
 * DIVIDER
 * Four 1.125 MOhm units per half give 9 MOhm (0.2 uA) and keep the tap at
 * exactly half of vdd. The width of 0.69 um keeps the ratio sigma near 0.03 %.
-xrtop1 vdd top1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=356.6 $ 1.125 MOhm unit
-xrtop2 top1 top2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=356.6 $ 1.125 MOhm unit
-xrtop3 top2 top3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=356.6 $ 1.125 MOhm unit
-xrtop4 top3 tap vss sky130_fd_pr__res_xhigh_po w=0.69 l=356.6 $ 1.125 MOhm unit
-xrbottom1 tap bottom1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=356.6 $ 1.125 MOhm unit
-xrbottom2 bottom1 bottom2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=356.6 $ 1.125 MOhm unit
-xrbottom3 bottom2 bottom3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=356.6 $ 1.125 MOhm unit
-xrbottom4 bottom3 vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=356.6 $ 1.125 MOhm unit
+xrtop1 vdd top1 vss sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=356.6 $ 1.125 MOhm unit
+xrtop2 top1 top2 vss sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=356.6 $ 1.125 MOhm unit
+xrtop3 top2 top3 vss sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=356.6 $ 1.125 MOhm unit
+xrtop4 top3 tap vss sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=356.6 $ 1.125 MOhm unit
+xrbottom1 tap bottom1 vss sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=356.6 $ 1.125 MOhm unit
+xrbottom2 bottom1 bottom2 vss sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=356.6 $ 1.125 MOhm unit
+xrbottom3 bottom2 bottom3 vss sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=356.6 $ 1.125 MOhm unit
+xrbottom4 bottom3 vss vss sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=356.6 $ 1.125 MOhm unit
 xctap tap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, 39 kHz pole with the 2.25 MOhm tap
 
 * TAIL MIRROR
@@ -42,5 +46,4 @@ xloadout4 vmid mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=8 nf=1 ad=1.59
 
 * OUTPUT DECOUPLING
 xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds 62 deg margin with no wiring load
-
 .ends tamgauge_midrail
