@@ -36,9 +36,9 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@grep -E "bbox|drc:" build/layout/$*.log || true
 	test -s $@
 
-layout-image: doc/tamgauge_ota_layout.png
+layout-image: $(patsubst build/layout/%.gds,doc/%_layout.png,$(LAYOUTS))
 
-doc/tamgauge_ota_layout.png: build/layout/tamgauge_ota.gds layout/layout_image.py
+doc/%_layout.png: build/layout/%.gds layout/layout_image.py
 	$(PYTHON_EXE) layout/layout_image.py $< $@
 
 # CHANNEL MODEL

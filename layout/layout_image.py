@@ -34,5 +34,8 @@ for layer, datatype, colour in LAYERS:
     properties.dither_pattern = 5
     view.insert_layer(view.end_layers(), properties)
 
+# The picture keeps the cell's aspect within 900 by 720 pixels.
+box = view.cellview(index).layout().top_cell().dbbox()
+scale = min(900 / box.width(), 720 / box.height())
 view.zoom_fit()
-view.save_image(png, 900, 720)
+view.save_image(png, max(200, round(box.width() * scale)), max(160, round(box.height() * scale)))
