@@ -19,10 +19,10 @@ xwide8 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.
 * DEGENERATION RESISTOR
 * Trim the current with the segment length. Four 78.66 um segments at the drawable
 * width of 0.69 um (151 kohm at tt) give 0.5 uA.
-xres1 degen rtap1 vss sky130_fd_pr__res_high_po w=0.69 l=78.66 $ quarter of the string
-xres2 rtap1 rtap2 vss sky130_fd_pr__res_high_po w=0.69 l=78.66 $ quarter of the string
-xres3 rtap2 rtap3 vss sky130_fd_pr__res_high_po w=0.69 l=78.66 $ quarter of the string
-xres4 rtap3 vss vss sky130_fd_pr__res_high_po w=0.69 l=78.66 $ quarter of the string
+xres1 degen rtap1 vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=78.66 $ quarter of the string
+xres2 rtap1 rtap2 vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=78.66 $ quarter of the string
+xres3 rtap2 rtap3 vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=78.66 $ quarter of the string
+xres4 rtap3 vss vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=78.66 $ quarter of the string
 
 * OUTPUT LEGS
 xsink1 ibias_ota1 ngate vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of xcore, 1:1
@@ -37,14 +37,5 @@ xstart ngate sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 
 xsense_up sense pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the mirror unit, 0.12 uA pull-up
 xsense_down sense vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short so its leakage beats the dead core
 xsense_cap sense vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds sense low through the supply ramp
-
-* WIRE LOAD ESTIMATE
-cwire_ngate ngate vss 15f $ estimate, 150 um to the pair and both sinks
-cwire_pgate pgate vss 10f $ estimate
-cwire_degen degen vss 5f $ estimate
-cwire_sense sense vss 2f $ estimate
-cwire_rtap1 rtap1 vss 2f $ estimate
-cwire_rtap2 rtap2 vss 2f $ estimate
-cwire_rtap3 rtap3 vss 2f $ estimate
 
 .ends

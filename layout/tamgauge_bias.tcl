@@ -1,0 +1,189 @@
+# SIZES
+set core_w 12.0           ;# core unit, the 1:8 side and the sinks
+set core_l 8.0
+set mirror_w 4.0          ;# mirror unit and the sourcing leg
+set mirror_l 16.0
+set res_l 78.66           ;# each of the four segments of the degeneration string
+set res_pitch 2.0
+set cap_side 10.0
+set column_pitch 1.2
+set columns {vdd vss ngate pgate degen sense ibias_ota1 ibias_ota2 ibias_mid}
+
+set top tamgauge_bias
+source [file join [file dirname [info script]] draw.tcl]
+
+# Places a row of transistors of any size, left to right, with a tap strip in
+# every gap. A unit is {name generator w l gate drain source}; a dummy has the
+# gate "dummy", is shorted in local interconnect and tied to the ring.
+proc unit_row {block type units x0 yc ring_y ring_net} {
+    global diff_shift pad_li
+    set previous {}
+    foreach unit $units {
+        lassign $unit name gen w l gate drain source
+        if {$previous eq {}} {
+            set x $x0
+        } else {
+            lassign $previous px pw pl
+            set tap_x [expr {$px + $pl / 2.0 + 1.0}]
+            set half [expr {min($w, $pw) / 2.0}]
+            tap_strip $type $tap_x [expr {$yc - $half}] [expr {$yc + $half}] $ring_y
+            set x [expr {$tap_x + 1.0 + $l / 2.0}]
+        }
+        device $name $gen $x [expr {$yc + $diff_shift($type)}] w $w l $l nf 1 guard 0 botc 0 topc 1
+        set xs [expr {$x - $l / 2.0 - 0.145}]
+        set xd [expr {$x + $l / 2.0 + 0.145}]
+        set bottom [expr {$yc - $w / 2.0 + 0.1}]
+        if {$gate eq "dummy"} {
+            rect li [expr {$xs - 0.085}] [expr {$yc + $w / 2.0 - 0.3}] \
+                [expr {$xd + 0.085}] [expr {$yc + $w / 2.0 + $pad_li($type) + 0.1}]
+            vwire li $x [expr {$yc + $w / 2.0}] $ring_y
+            stub $ring_net $block $xs $bottom
+        } else {
+            stub $gate $block.top $x [expr {$yc + $w / 2.0 + 0.3}]
+            stub $drain $block $xd $bottom
+            stub $source $block $xs $bottom
+        }
+        set previous [list $x $w $l]
+    }
+    return [lindex $previous 0]
+}
+
+# Labels an inner net on a drawn shape, so that it keeps its name through
+# extraction.
+proc tag {name layer x y} {
+    square $layer $x $y 0.1
+    label $name c $layer
+}
+
+# NFET ROW
+# The core unit sits in the middle with a sink on each side and four units of
+# the 1:8 side beyond each sink, so the core, the sinks and the 1:8 side share
+# one centroid. xsense_down stands past the right dummy.
+set core [list sky130_fd_pr__nfet_01v8 $core_w $core_l]
+set nfet_units [list \
+    [list xndummy0 {*}$core dummy {} {}] \
+    [list xwide1 {*}$core ngate pgate degen] \
+    [list xwide2 {*}$core ngate pgate degen] \
+    [list xwide3 {*}$core ngate pgate degen] \
+    [list xwide4 {*}$core ngate pgate degen] \
+    [list xsink1 {*}$core ngate ibias_ota1 vss] \
+    [list xcore {*}$core ngate ngate vss] \
+    [list xsink2 {*}$core ngate ibias_ota2 vss] \
+    [list xwide5 {*}$core ngate pgate degen] \
+    [list xwide6 {*}$core ngate pgate degen] \
+    [list xwide7 {*}$core ngate pgate degen] \
+    [list xwide8 {*}$core ngate pgate degen] \
+    [list xndummy1 {*}$core dummy {} {}] \
+    [list xsense_down sky130_fd_pr__nfet_01v8 1.0 0.5 vss sense vss]]
+
+set nfet_ring_y0 0.0
+set y [tracks nfet {vss ngate pgate degen ibias_ota1 ibias_ota2 sense} 1.2 1]
+set nfet_yc [expr {$y + 1.0 + $core_w / 2.0}]
+set y [tracks nfet.top {ngate vss} [expr {$nfet_yc + $core_w / 2.0 + 1.2}] 1]
+set nfet_ring_y1 [expr {$y + 1.2}]
+set ring_x0 0.0
+set x [unit_row nfet n $nfet_units [expr {$ring_x0 + 1.5 + $core_l / 2.0}] $nfet_yc \
+    $nfet_ring_y1 vss]
+set nfet_ring_x1 [expr {$x + 0.25 + 1.5}]
+box values [um $ring_x0] [um $nfet_ring_y0] [um $nfet_ring_x1] [um $nfet_ring_y1]
+sky130::subconn_guard_draw
+
+# PFET ROW
+# The diode sits between the other mirror unit and the sourcing leg. The
+# start-up pfets share the well past the right dummy, the regular-vt xstart last.
+set mirror [list sky130_fd_pr__pfet_01v8_lvt $mirror_w $mirror_l]
+set pfet_units [list \
+    [list xpdummy0 {*}$mirror dummy {} {}] \
+    [list xmirror_b {*}$mirror pgate ngate vdd] \
+    [list xmirror_a {*}$mirror pgate pgate vdd] \
+    [list xsource {*}$mirror pgate ibias_mid vdd] \
+    [list xpdummy1 {*}$mirror dummy {} {}] \
+    [list xsense_up sky130_fd_pr__pfet_01v8_lvt 1.0 16.0 pgate sense vdd] \
+    [list xstart sky130_fd_pr__pfet_01v8 1.0 1.0 sense ngate vdd]]
+
+set pfet_ring_y0 [expr {$nfet_ring_y1 + 3.0}]
+set y [tracks pfet {vdd pgate ngate ibias_mid sense} [expr {$pfet_ring_y0 + 1.2}] 1]
+set pfet_yc [expr {$y + 1.0 + $mirror_w / 2.0}]
+set y [tracks pfet.top {pgate sense} [expr {$pfet_yc + $mirror_w / 2.0 + 1.2}] 1]
+set pfet_ring_y1 [expr {$y + 1.2}]
+set x [unit_row pfet p $pfet_units [expr {$ring_x0 + 1.5 + $mirror_l / 2.0}] $pfet_yc \
+    $pfet_ring_y1 vdd]
+set pfet_ring_x1 [expr {$x + 0.5 + 1.5}]
+box values [um $ring_x0] [um $pfet_ring_y0] [um $pfet_ring_x1] [um $pfet_ring_y1]
+sky130::nwell_draw
+
+# CHANNEL
+set channel_x [expr {max($nfet_ring_x1, $pfet_ring_x1) + 2.0}]
+set column_x [dict create]
+set x $channel_x
+foreach net $columns {
+    dict set column_x $net $x
+    set x [expr {$x + $column_pitch}]
+}
+set channel_x1 [expr {$x - $column_pitch}]
+
+# DEGENERATION STRING
+# Segments join alternately at the bottom and at the top, so both ends of the
+# string come out at the top. The vss end ties the ring in local interconnect.
+set res_half [expr {$res_l / 2.0 + 1.0}]
+set res_ring_y0 0.0
+set res_yc [expr {$res_ring_y0 + 2.0 + $res_half}]
+set res_ring_y1 [expr {$res_yc + $res_half + 2.0}]
+set y [tracks res.top {degen vss} [expr {$res_ring_y1 + 1.2}] 1]
+set res_ring_x0 [expr {$channel_x1 + 2.0}]
+set res_x0 [expr {$res_ring_x0 + 1.5}]
+for {set index 0} {$index < 4} {incr index} {
+    set res_x($index) [expr {$res_x0 + $index * $res_pitch}]
+    device xres[expr {$index + 1}] sky130_fd_pr__res_high_po_0p69 $res_x($index) $res_yc \
+        w 0.69 l $res_l nx 1 guard 0
+}
+set res_top [expr {$res_yc + $res_half}]
+set res_bottom [expr {$res_yc - $res_half}]
+hwire m1 $res_bottom $res_x(0) $res_x(1)
+hwire m1 $res_top $res_x(1) $res_x(2)
+hwire m1 $res_bottom $res_x(2) $res_x(3)
+stub degen res.top $res_x(0) $res_top
+stub vss res.top $res_x(3) $res_top
+vwire li $res_x(3) $res_top $res_ring_y1
+set res_ring_x1 [expr {$res_x(3) + 1.5}]
+box values [um $res_ring_x0] [um $res_ring_y0] [um $res_ring_x1] [um $res_ring_y1]
+sky130::subconn_guard_draw
+
+# SENSE CAPACITOR
+# The top plate reaches the sense column on metal4 over the channel, and the
+# bottom plate drops to the vss column on metal2. Metal3 of another net must
+# keep 1.34 um from the capacitor.
+set cap_x0 [expr {$ring_x0 + 2.0}]
+set cap_y0 [expr {$pfet_ring_y1 + 3.0}]
+set cap_xc [expr {$cap_x0 + 5.93}]
+set cap_yc [expr {$cap_y0 + 5.2}]
+device xsense_cap sky130_fd_pr__cap_mim_m3_1 $cap_xc $cap_yc w $cap_side l $cap_side nx 1 ny 1
+set plate_x [expr {$cap_xc - 0.73}]
+set bar_y [expr {$cap_yc + 5.2 + 1.5}]
+vwire m4 $plate_x [expr {$cap_yc + 3.8}] $bar_y 1.0
+set sense_x [dict get $column_x sense]
+hwire m4 $bar_y $plate_x [expr {$sense_x + 0.25}] 1.0
+via3 $sense_x $bar_y
+lappend column_ys(sense) $bar_y
+set bottom_y [expr {$cap_yc - 3.0}]
+set bottom_x [expr {$cap_xc + 4.85}]
+via2 $bottom_x $bottom_y
+set vss_x [dict get $column_x vss]
+hwire m2 $bottom_y $bottom_x $vss_x
+via2 $vss_x $bottom_y
+lappend column_ys(vss) $bottom_y
+
+# TRACKS AND COLUMNS
+join_tracks $column_x
+
+# PORTS AND LABELS
+pin vdd m3 {*}[column_top $column_x vdd] 1
+pin vss m3 {*}[column_top $column_x vss] 2
+pin ibias_ota1 m3 {*}[column_top $column_x ibias_ota1] 3
+pin ibias_ota2 m3 {*}[column_top $column_x ibias_ota2] 4
+pin ibias_mid m3 {*}[column_top $column_x ibias_mid] 5
+foreach net {ngate pgate degen sense} {
+    tag $net m3 {*}[column_top $column_x $net]
+}
+
+finish_cell
