@@ -48,6 +48,23 @@ proc unit_row {block type units x0 yc ring_y ring_net} {
     return [lindex $previous 0]
 }
 
+# Places a generated device turned a quarter clockwise, with its cell origin
+# at (x, y).
+proc lying_device {name gen x y args} {
+    global top
+    box values 0 0 0 0
+    magic::gencell sky130::$gen $name {*}$args
+    set def [instance list celldef $name]
+    load $def
+    select top cell
+    lassign [box values] llx lly urx ury
+    load $top
+    select cell $name
+    clockwise 90
+    move to [expr {[um $x] + $lly}] [expr {[um $y] - $urx}]
+    select clear
+}
+
 # Labels an inner net on a drawn shape, so that it keeps its name through
 # extraction.
 proc tag {name layer x y} {
@@ -123,40 +140,39 @@ foreach net $columns {
 set channel_x1 [expr {$x - $column_pitch}]
 
 # DEGENERATION STRING
-# Segments join alternately at the bottom and at the top, so both ends of the
-# string come out at the top. The vss end ties the ring in local interconnect.
+# The segments lie on their side above the pfet row, joined alternately at
+# the left and at the right, so both ends of the string come out on the right.
+# The vss end ties the ring in local interconnect.
 set res_half [expr {$res_l / 2.0 + 1.0}]
-set res_ring_y0 0.0
-set res_yc [expr {$res_ring_y0 + 2.0 + $res_half}]
-set res_ring_y1 [expr {$res_yc + $res_half + 2.0}]
-set y [tracks res.top {degen vss} [expr {$res_ring_y1 + 1.2}] 1]
-set res_ring_x0 [expr {$channel_x1 + 2.0}]
-set res_x0 [expr {$res_ring_x0 + 1.5}]
+set res_ring_y0 [expr {$pfet_ring_y1 + 3.0}]
+set res_xc [expr {$ring_x0 + 2.0 + $res_half + 1.08}]
+set res_left [expr {$res_xc - $res_half}]
+set res_right [expr {$res_xc + $res_half}]
 for {set index 0} {$index < 4} {incr index} {
-    set res_x($index) [expr {$res_x0 + $index * $res_pitch}]
-    device xres[expr {$index + 1}] sky130_fd_pr__res_high_po_0p69 $res_x($index) $res_yc \
+    set res_y($index) [expr {$res_ring_y0 + 1.5 + $index * $res_pitch}]
+    lying_device xres[expr {$index + 1}] sky130_fd_pr__res_high_po_0p69 $res_xc $res_y($index) \
         w 0.69 l $res_l nx 1 guard 0
 }
-set res_top [expr {$res_yc + $res_half}]
-set res_bottom [expr {$res_yc - $res_half}]
-hwire m1 $res_bottom $res_x(0) $res_x(1)
-hwire m1 $res_top $res_x(1) $res_x(2)
-hwire m1 $res_bottom $res_x(2) $res_x(3)
-stub degen res.top $res_x(0) $res_top
-stub vss res.top $res_x(3) $res_top
-vwire li $res_x(3) $res_top $res_ring_y1
-set res_ring_x1 [expr {$res_x(3) + 1.5}]
-box values [um $res_ring_x0] [um $res_ring_y0] [um $res_ring_x1] [um $res_ring_y1]
+vwire m1 $res_left $res_y(0) $res_y(1)
+vwire m1 $res_right $res_y(1) $res_y(2)
+vwire m1 $res_left $res_y(2) $res_y(3)
+tracks res {degen} $res_y(0) 1
+tracks res.top {vss} $res_y(3) 1
+stub degen res $res_right $res_y(0)
+stub vss res.top $res_right $res_y(3)
+set res_ring_y1 [expr {$res_y(3) + 1.5}]
+set res_ring_x1 [expr {$res_right + 1.08 + 2.0}]
+vwire li $res_right $res_y(3) $res_ring_y1
+box values [um $ring_x0] [um $res_ring_y0] [um $res_ring_x1] [um $res_ring_y1]
 sky130::subconn_guard_draw
 
 # SENSE CAPACITOR
 # The top plate reaches the sense column on metal4 over the channel, and the
-# bottom plate drops to the vss column on metal2. Metal3 of another net must
-# keep 1.34 um from the capacitor.
-set cap_x0 [expr {$ring_x0 + 2.0}]
-set cap_y0 [expr {$pfet_ring_y1 + 3.0}]
+# bottom plate meets the vss track of the string beside the plate. Metal3 of
+# another net must keep 1.34 um from the capacitor.
+set cap_x0 [expr {$res_ring_x1 + 3.0}]
 set cap_xc [expr {$cap_x0 + 5.93}]
-set cap_yc [expr {$cap_y0 + 5.2}]
+set cap_yc [expr {$res_ring_y0 + 5.2}]
 device xsense_cap sky130_fd_pr__cap_mim_m3_1 $cap_xc $cap_yc w $cap_side l $cap_side nx 1 ny 1
 set plate_x [expr {$cap_xc - 0.73}]
 set bar_y [expr {$cap_yc + 5.2 + 1.5}]
@@ -165,13 +181,7 @@ set sense_x [dict get $column_x sense]
 hwire m4 $bar_y $plate_x [expr {$sense_x + 0.25}] 1.0
 via3 $sense_x $bar_y
 lappend column_ys(sense) $bar_y
-set bottom_y [expr {$cap_yc - 3.0}]
-set bottom_x [expr {$cap_xc + 4.85}]
-via2 $bottom_x $bottom_y
-set vss_x [dict get $column_x vss]
-hwire m2 $bottom_y $bottom_x $vss_x
-via2 $vss_x $bottom_y
-lappend column_ys(vss) $bottom_y
+via2 [expr {$cap_xc + 4.85}] $res_y(3)
 
 # TRACKS AND COLUMNS
 join_tracks $column_x
