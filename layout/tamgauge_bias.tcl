@@ -5,6 +5,7 @@ set mirror_w 4.0          ;# mirror unit and the sourcing leg
 set mirror_l 16.0
 set res_l 78.66           ;# each of the four segments of the degeneration string
 set res_pitch 2.0
+set res_head 1.08          ;# end of the resistor cell past the centre of its contact
 set cap_side 10.0
 set column_pitch 1.2
 set columns {vdd vss ngate pgate degen sense ibias_ota1 ibias_ota2 ibias_mid}
@@ -145,7 +146,7 @@ set channel_x1 [expr {$x - $column_pitch}]
 # The vss end ties the ring in local interconnect.
 set res_half [expr {$res_l / 2.0 + 1.0}]
 set res_ring_y0 [expr {$pfet_ring_y1 + 3.0}]
-set res_xc [expr {$ring_x0 + 2.0 + $res_half + 1.08}]
+set res_xc [expr {$ring_x0 + 2.0 + $res_half + $res_head}]
 set res_left [expr {$res_xc - $res_half}]
 set res_right [expr {$res_xc + $res_half}]
 for {set index 0} {$index < 4} {incr index} {
@@ -161,7 +162,7 @@ tracks res.top {vss} $res_y(3) 1
 stub degen res $res_right $res_y(0)
 stub vss res.top $res_right $res_y(3)
 set res_ring_y1 [expr {$res_y(3) + 1.5}]
-set res_ring_x1 [expr {$res_right + 1.08 + 2.0}]
+set res_ring_x1 [expr {$res_right + $res_head + 2.0}]
 vwire li $res_right $res_y(3) $res_ring_y1
 box values [um $ring_x0] [um $res_ring_y0] [um $res_ring_x1] [um $res_ring_y1]
 sky130::subconn_guard_draw
@@ -169,7 +170,10 @@ sky130::subconn_guard_draw
 # SENSE CAPACITOR
 # The top plate reaches the sense column on metal4 over the channel, and the
 # bottom plate meets the vss track of the string beside the plate. Metal3 of
-# another net must keep 1.34 um from the capacitor.
+# another net must keep 1.34 um from the capacitor. The generator's cell
+# reaches 5.93 um to either side and 5.2 um up and down; its top plate is
+# centred 0.73 um left of the origin, and its bottom plate lies bare between
+# 4.27 and 5.43 um right of it, where the via lands.
 set cap_x0 [expr {$res_ring_x1 + 3.0}]
 set cap_xc [expr {$cap_x0 + 5.93}]
 set cap_yc [expr {$res_ring_y0 + 5.2}]
