@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GENERATED := spice/tamgauge_gain_network.spice
+GENERATED := spice/tamgauge_gain_network.spice layout/gain_network_order.tcl
 
 .PHONY: all netlists model check-generated layout layout-image sim bench-tests model-tests signoff test clean cmrange crossings plots \
 	noise-record noise-record-fault noise-record-tests load-noise
@@ -11,7 +11,7 @@ all: netlists
 # GENERATED NETLISTS
 netlists: $(GENERATED)
 
-spice/tamgauge_gain_network.spice: scripts/gain_network.tcl
+spice/tamgauge_gain_network.spice layout/gain_network_order.tcl &: scripts/gain_network.tcl
 	$(TCLSH) scripts/gain_network.tcl $(GENERATED)
 
 # The committed copies must be what the scripts type out.
@@ -35,6 +35,8 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@grep -E "bbox|drc:" build/layout/$*.log || true
 	test -s $@
+
+build/layout/tamgauge_gain_network.gds: layout/gain_network_order.tcl
 
 layout-image: doc/tamgauge_ota_layout.png
 
