@@ -52,8 +52,9 @@ proc link_tracks {order side} {
 
 # RESISTOR ARRAY
 # Draws the units of one order between the bottom tracks (from y0 upward) and
-# the top tracks, and returns the y of the ring's top side. Every net that
-# joins more than two heads is a port with its own track, the rest are links.
+# the top tracks, and returns the y of the ring's top side. Each port net has
+# a track of its own, nearest the ring at the bottom and nearest the heads at
+# the top, and every other net links two heads.
 proc resistor_array {block order gen w l pitch x0 y0 bottom_ports top_ports} {
     global track_y track_pitch head_offset head_clearance array_margin unit_x heads
     lassign [link_tracks $order bottom] bottom_links bottom_count

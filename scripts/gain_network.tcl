@@ -85,10 +85,11 @@ proc array_pattern {units} {
     return $pattern
 }
 
-# Walks a chain of units from its far end, the one given first, so that each
-# unit's start lies on the top head when its place in the walk is odd. Units
-# then join alternately at the bottom and at the top, and the far end of every
-# chain of odd length lands on the top.
+# Walks a chain from its first unit, or from its last where reverse is set.
+# A unit in an odd place of the walk has the earlier net on its top head, one
+# in an even place on its bottom head, so the units join alternately at the
+# bottom and at the top, and a chain of odd length starts on the top and ends
+# on the bottom.
 proc walk {chain reverse} {
     if {$reverse} {set chain [lreverse $chain]}
     set walked {}
