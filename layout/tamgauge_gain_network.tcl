@@ -177,12 +177,13 @@ hwire m3 [expr {($c3_y0 + $c3_y1) / 2.0}] [expr {$c3_x1 - 1.0}] $v1_x 0.4
 lappend column_ys(v1) [expr {($c3_y0 + $c3_y1) / 2.0}]
 
 # FEED-FORWARD AND BALANCE CAPACITORS
-# xcbal and Cf stand above C4 and C3, their top plates joined by a bar above
-# them that meets fb1 from the feedback array's top track.
+# xcbal and Cf stand above C4 and C3, top-aligned, their top plates joined by
+# a bar above them that meets fb1 from the feedback array's top track.
 set row_y0 [expr {$c3_y1 + 4.0}]
 set big_height [expr {$big_count * ($big_side + 1.6) - 1.2}]
 set bar_y [expr {$row_y0 + $big_height + 2.1}]
-lassign [mim_array xcbal $balance_side 1 $caps_x0 $row_y0 $bar_y] cb_x0 cb_y0 cb_x1 cb_y1
+set balance_y0 [expr {$row_y0 + $big_height - ($balance_side + 0.4)}]
+lassign [mim_array xcbal $balance_side 1 $caps_x0 $balance_y0 $bar_y] cb_x0 cb_y0 cb_x1 cb_y1
 lassign [mim_array xcf $big_side $big_count [expr {$caps_x1 - $big_width}] $row_y0 $bar_y] \
     cf_x0 cf_y0 cf_x1 cf_y1
 set fb1_y $track_y(fb1.feedback.top)
