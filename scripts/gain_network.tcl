@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Types out spice/tamgauge_gain_network.spice: two halves, each built from its own res_xhigh_po unit.
+# Types out spice/tamgauge_gain_network.spice and the drawn order of its two
+# resistor arrays, each built from its own res_xhigh_po unit.
 
 # UNITS
 # R1 and R2 share a 1 MOhm unit. R3 and R4 share a 1 MOhm unit on the narrowest
@@ -10,6 +11,8 @@ set feedback_ohms "1 MOhm"
 set output_width 0.35
 set output_length 135.6
 set output_ohms "1 MOhm"
+set feedback_device sky130_fd_pr__res_xhigh_po_0p69
+set output_device sky130_fd_pr__res_xhigh_po_0p35
 
 # CAPACITORS
 # C3 is a copy of Cf and C4 has 1/49 of its area, so that Z3 = Z2 and
@@ -25,20 +28,117 @@ set series_units 49
 set strings 7
 set string_units 7
 
-proc series {out name from to count width length note} {
+# Each unit is {instance from to}, in the order of the schematic.
+proc series {name from to count} {
+    set units {}
     set previous $from
     for {set index 1} {$index <= $count} {incr index} {
         set next [expr {$index == $count ? $to : "${name}_$index"}]
-        puts $out "x${name}_$index $previous $next vss sky130_fd_pr__res_xhigh_po w=$width l=$length \$ $note"
+        lappend units [list x${name}_$index $previous $next]
         set previous $next
+    }
+    return $units
+}
+
+proc strings {name from to count units} {
+    set result {}
+    for {set string 1} {$string <= $count} {incr string} {
+        lappend result [series ${name}s$string $from $to $units]
+    }
+    return $result
+}
+
+proc write_units {out units device width length note} {
+    foreach unit $units {
+        lassign $unit instance from to
+        puts $out "$instance $from $to vss $device w=$width l=$length \$ $note"
     }
 }
 
-proc strings {out name from to count units width length note} {
-    for {set string 1} {$string <= $count} {incr string} {
-        series $out ${name}s$string $from $to $units $width $length $note
+# A MIM over 30 um a side is drawn as a square array of units of the same
+# total area, so the schematic lists every unit.
+proc mim_units {out name label top bottom side note} {
+    set count [expr {int(ceil($side / 30.0))}]
+    if {$count == 1} {
+        puts $out "$name $top $bottom sky130_fd_pr__cap_mim_m3_1 w=$side l=$side \$ $note"
+        return
+    }
+    set unit_side [format %.2f [expr {$side / $count}]]
+    for {set index 1} {$index <= $count * $count} {incr index} {
+        set comment [expr {$index == 1 ? "$note, $count by $count units of $unit_side um" : "unit of $label"}]
+        puts $out "${name}_$index $top $bottom sky130_fd_pr__cap_mim_m3_1 w=$unit_side l=$unit_side \$ $comment"
     }
 }
+
+# DRAWN ORDER
+# A and B share one array: ABBA repeated, with the odd pair at the centre and
+# a dummy at each end. A linear gradient then leaves the two centroids 1/49 of
+# a pitch apart, the least that 49 units a side allow.
+proc array_pattern {units} {
+    set groups [expr {$units / 4}]
+    set pattern {D}
+    for {set group 0} {$group < $groups} {incr group} {
+        lappend pattern A B B A
+        if {$group == $groups / 2 - 1} {lappend pattern A B}
+    }
+    lappend pattern D
+    return $pattern
+}
+
+# Walks a chain from its first unit, or from its last where reverse is set.
+# A unit in an odd place of the walk has the earlier net on its top head, one
+# in an even place on its bottom head, so the units join alternately at the
+# bottom and at the top, and a chain of odd length starts on the top and ends
+# on the bottom.
+proc walk {chain reverse} {
+    if {$reverse} {set chain [lreverse $chain]}
+    set walked {}
+    set place 1
+    foreach unit $chain {
+        lassign $unit instance from to
+        if {$reverse} {lassign [list $to $from] from to}
+        if {$place % 2} {
+            lappend walked [list $instance $from $to]
+        } else {
+            lappend walked [list $instance $to $from]
+        }
+        incr place
+    }
+    return $walked
+}
+
+# Lays the walked units of A and of B onto the letters of the pattern from
+# left to right, and names the dummies.
+proc drawn_order {pattern a_units b_units dummy} {
+    set order {}
+    set next(A) 0
+    set next(B) 0
+    set dummies 0
+    foreach letter $pattern {
+        if {$letter eq "D"} {
+            lappend order [list D ${dummy}$dummies vss vss]
+            incr dummies
+            continue
+        }
+        set units [expr {$letter eq "A" ? $a_units : $b_units}]
+        lappend order [list $letter {*}[lindex $units $next($letter)]]
+        incr next($letter)
+    }
+    return $order
+}
+
+proc write_order {out name order} {
+    puts $out "set $name {"
+    foreach unit $order {
+        puts $out "    {$unit}"
+    }
+    puts $out "}"
+}
+
+set r1 [series r1 vmid fb1 $series_units]
+set r2 [strings r2 fb1 v1 $strings $string_units]
+set r3 [strings r3 v1 fb2 $strings $string_units]
+set r4 [series r4 fb2 out $series_units]
 
 set out [open [lindex $argv 0] w]
 puts $out "* Generated by scripts/gain_network.tcl, not hand-written."
@@ -50,28 +150,28 @@ puts $out "* resistance out of the common-mode gain. Z2 = Z3 (R2 = R3, C3 = Cf) 
 puts $out "* the OTAs' wells inject into fb1 and fb2. R4's body RC stays near 12 us for OTA2's margin."
 puts $out ""
 puts $out "* R1, vmid to fb1"
-series $out r1 vmid fb1 $series_units $feedback_width $feedback_length "unit of R1, 49 in series"
+write_units $out $r1 $feedback_device $feedback_width $feedback_length "unit of R1, 49 in series"
 puts $out ""
 puts $out "* R2, fb1 to v1"
-strings $out r2 fb1 v1 $strings $string_units $feedback_width $feedback_length "unit of R2, $strings by $string_units"
+write_units $out [concat {*}$r2] $feedback_device $feedback_width $feedback_length "unit of R2, $strings by $string_units"
 puts $out ""
 puts $out "* R3, v1 to fb2"
-strings $out r3 v1 fb2 $strings $string_units $output_width $output_length "unit of R3, $strings by $string_units"
+write_units $out [concat {*}$r3] $output_device $output_width $output_length "unit of R3, $strings by $string_units"
 puts $out ""
 puts $out "* R4, fb2 to out"
-series $out r4 fb2 out $series_units $output_width $output_length "unit of R4, 49 in series"
+write_units $out $r4 $output_device $output_width $output_length "unit of R4, 49 in series"
 puts $out ""
 puts $out "* FEED-FORWARD CAPACITOR"
 puts $out "* Cf must stay at least three times the capacitance on fb1 (1.9 to 2.0 pF of"
 puts $out "* OTA1's pair, about 0.1 pF of the arms), whatever R2 is."
-puts $out "xcf fb1 v1 sky130_fd_pr__cap_mim_m3_1 w=$feedforward_side l=$feedforward_side \$ 13 pF, zero near 12 kHz with R2"
+mim_units $out xcf Cf fb1 v1 $feedforward_side "13 pF, zero near 12 kHz with R2"
 puts $out ""
 puts $out "* OUTPUT ARM CAPACITORS"
 puts $out "* The wells inject equal currents into fb1 and fb2. They cancel at out only"
 puts $out "* while Z3 equals Z2, so R3 carries a copy of Cf. C4 keeps R4 C4 = R3 C3, so"
 puts $out "* OTA2's gain from v1 stays R4/R3 at every frequency. Each bottom plate sits"
 puts $out "* on an OTA's output rather than on fb2."
-puts $out "xc3 fb2 v1 sky130_fd_pr__cap_mim_m3_1 w=$feedforward_side l=$feedforward_side \$ copy of Cf"
+mim_units $out xc3 C3 fb2 v1 $feedforward_side "copy of Cf"
 puts $out "xc4 fb2 out sky130_fd_pr__cap_mim_m3_1 w=$output_side l=$output_side \$ 0.26 pF, 1/49 of C3's area"
 puts $out ""
 puts $out "* BALANCE CAPACITOR"
@@ -80,10 +180,22 @@ puts $out "* with a lead that makes up the lag of OTA2's loop beyond the channel
 puts $out "* -3 dB bandwidth. The vmid path then reaches 100 BW/f at every corner."
 puts $out "* The bottom plate sits on vmid, which the buffer drives."
 puts $out "xcbal fb1 vmid sky130_fd_pr__cap_mim_m3_1 w=$balance_side l=$balance_side \$ R1 C1 = 23.5 us at tt: 13 us of R2 Cf, 8.7 us of R1's body and 1.8 us of lead"
-puts $out ""
-puts $out "* WIRE LOAD ESTIMATES"
-puts $out "cwire_fb1 fb1 vss 20f"
-puts $out "cwire_fb2 fb2 vss 20f"
-puts $out "cwire_v1 v1 vss 30f"
 puts $out ".ends tamgauge_gain_network"
+close $out
+
+# ORDER OF THE ARRAYS
+set feedback_a [walk $r1 1]
+set feedback_b {}
+foreach chain $r2 {lappend feedback_b {*}[walk $chain 0]}
+set output_a [walk $r4 0]
+set output_b {}
+foreach chain $r3 {lappend output_b {*}[walk $chain 1]}
+set pattern [array_pattern [expr {2 * $series_units}]]
+
+set out [open [lindex $argv 1] w]
+puts $out "# Generated by scripts/gain_network.tcl, not hand-written."
+puts $out "# Each array from left to right: letter, instance, net at the top head, net at"
+puts $out "# the bottom head. A is R1 or R4, B is R2 or R3, D a dummy."
+write_order $out feedback_order [drawn_order $pattern $feedback_a $feedback_b xfeedback_dummy]
+write_order $out output_order [drawn_order $pattern $output_a $output_b xoutput_dummy]
 close $out
