@@ -74,6 +74,60 @@ proc device {name gen x y args} {
     select clear
 }
 
+# Places a row of transistors of any size, left to right, with a tap strip in
+# every gap. A unit is {name generator w l gate drain source}; a dummy has the
+# gate "dummy", is shorted in local interconnect and tied to the ring.
+proc unit_row {block type units x0 yc ring_y ring_net} {
+    global diff_shift pad_li
+    set previous {}
+    foreach unit $units {
+        lassign $unit name gen w l gate drain source
+        if {$previous eq {}} {
+            set x $x0
+        } else {
+            lassign $previous px pw pl
+            set tap_x [expr {$px + $pl / 2.0 + 1.0}]
+            set half [expr {min($w, $pw) / 2.0}]
+            tap_strip $type $tap_x [expr {$yc - $half}] [expr {$yc + $half}] $ring_y
+            set x [expr {$tap_x + 1.0 + $l / 2.0}]
+        }
+        device $name $gen $x [expr {$yc + $diff_shift($type)}] w $w l $l nf 1 guard 0 botc 0 topc 1
+        set xs [expr {$x - $l / 2.0 - 0.145}]
+        set xd [expr {$x + $l / 2.0 + 0.145}]
+        set bottom [expr {$yc - $w / 2.0 + 0.1}]
+        if {$gate eq "dummy"} {
+            rect li [expr {$xs - 0.085}] [expr {$yc + $w / 2.0 - 0.3}] \
+                [expr {$xd + 0.085}] [expr {$yc + $w / 2.0 + $pad_li($type) + 0.1}]
+            vwire li $x [expr {$yc + $w / 2.0}] $ring_y
+            stub $ring_net $block $xs $bottom
+        } else {
+            stub $gate $block.top $x [expr {$yc + $w / 2.0 + 0.3}]
+            stub $drain $block $xd $bottom
+            stub $source $block $xs $bottom
+        }
+        set previous [list $x $w $l]
+    }
+    return [lindex $previous 0]
+}
+
+# Places a generated device turned a quarter clockwise, centred on (x, y).
+proc turned_device {name gen x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$gen $name {*}$args
+    select cell $name
+    clockwise 90
+    lassign [select bbox] x0 y0 x1 y1
+    move to [expr {[um $x] - ($x1 - $x0) / 2}] [expr {[um $y] - ($y1 - $y0) / 2}]
+    select clear
+}
+
+# Labels an inner net on a drawn shape, so that it keeps its name through
+# extraction.
+proc tag {name layer x y} {
+    square $layer $x $y 0.1
+    label $name c $layer
+}
+
 # TRACKS
 # Every stub lands on a horizontal metal2 track. Tracks of a net with a
 # column run on to the channel on the right, where a metal3 column joins them.

@@ -13,66 +13,6 @@ set columns {vdd vss ngate pgate degen sense ibias_ota1 ibias_ota2 ibias_mid}
 set top tamgauge_bias
 source [file join [file dirname [info script]] draw.tcl]
 
-# Places a row of transistors of any size, left to right, with a tap strip in
-# every gap. A unit is {name generator w l gate drain source}; a dummy has the
-# gate "dummy", is shorted in local interconnect and tied to the ring.
-proc unit_row {block type units x0 yc ring_y ring_net} {
-    global diff_shift pad_li
-    set previous {}
-    foreach unit $units {
-        lassign $unit name gen w l gate drain source
-        if {$previous eq {}} {
-            set x $x0
-        } else {
-            lassign $previous px pw pl
-            set tap_x [expr {$px + $pl / 2.0 + 1.0}]
-            set half [expr {min($w, $pw) / 2.0}]
-            tap_strip $type $tap_x [expr {$yc - $half}] [expr {$yc + $half}] $ring_y
-            set x [expr {$tap_x + 1.0 + $l / 2.0}]
-        }
-        device $name $gen $x [expr {$yc + $diff_shift($type)}] w $w l $l nf 1 guard 0 botc 0 topc 1
-        set xs [expr {$x - $l / 2.0 - 0.145}]
-        set xd [expr {$x + $l / 2.0 + 0.145}]
-        set bottom [expr {$yc - $w / 2.0 + 0.1}]
-        if {$gate eq "dummy"} {
-            rect li [expr {$xs - 0.085}] [expr {$yc + $w / 2.0 - 0.3}] \
-                [expr {$xd + 0.085}] [expr {$yc + $w / 2.0 + $pad_li($type) + 0.1}]
-            vwire li $x [expr {$yc + $w / 2.0}] $ring_y
-            stub $ring_net $block $xs $bottom
-        } else {
-            stub $gate $block.top $x [expr {$yc + $w / 2.0 + 0.3}]
-            stub $drain $block $xd $bottom
-            stub $source $block $xs $bottom
-        }
-        set previous [list $x $w $l]
-    }
-    return [lindex $previous 0]
-}
-
-# Places a generated device turned a quarter clockwise, with its cell origin
-# at (x, y).
-proc lying_device {name gen x y args} {
-    global top
-    box values 0 0 0 0
-    magic::gencell sky130::$gen $name {*}$args
-    set def [instance list celldef $name]
-    load $def
-    select top cell
-    lassign [box values] llx lly urx ury
-    load $top
-    select cell $name
-    clockwise 90
-    move to [expr {[um $x] + $lly}] [expr {[um $y] - $urx}]
-    select clear
-}
-
-# Labels an inner net on a drawn shape, so that it keeps its name through
-# extraction.
-proc tag {name layer x y} {
-    square $layer $x $y 0.1
-    label $name c $layer
-}
-
 # NFET ROW
 # The core unit sits in the middle with a sink on each side and four units of
 # the 1:8 side beyond each sink, so the core, the sinks and the 1:8 side share
@@ -151,7 +91,7 @@ set res_left [expr {$res_xc - $res_half}]
 set res_right [expr {$res_xc + $res_half}]
 for {set index 0} {$index < 4} {incr index} {
     set res_y($index) [expr {$res_ring_y0 + 1.5 + $index * $res_pitch}]
-    lying_device xres[expr {$index + 1}] sky130_fd_pr__res_high_po_0p69 $res_xc $res_y($index) \
+    turned_device xres[expr {$index + 1}] sky130_fd_pr__res_high_po_0p69 $res_xc $res_y($index) \
         w 0.69 l $res_l nx 1 guard 0
 }
 vwire m1 $res_left $res_y(0) $res_y(1)

@@ -24,17 +24,6 @@ set columns {vss vdd ibias tail mirror tap vmid vmid_sense}
 set top tamgauge_midrail
 source [file join [file dirname [info script]] draw.tcl]
 
-# Places a generated device turned by 90 degrees, centred on (x, y).
-proc turned_device {name gen x y args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$gen $name {*}$args
-    select cell $name
-    clockwise 90
-    lassign [select bbox] x0 y0 x1 y1
-    move to [expr {[um $x] - ($x1 - $x0) / 2}] [expr {[um $y] - ($y1 - $y0) / 2}]
-    select clear
-}
-
 # Joins the ends of two resistors at x on metal1, through a vertical metal2
 # track at track_x where one is given.
 proc join_ends {x ya yb {track_x ""}} {
@@ -57,11 +46,6 @@ proc column_end {net x y} {
     via1 $cx $y
     via2 $cx $y
     lappend column_ys($net) $y
-}
-
-proc net_label {name layer x y} {
-    square $layer $x $y 0.1
-    label $name c $layer
 }
 
 # CHANNEL
@@ -203,7 +187,7 @@ pin ibias m3 {*}[column_top $column_x ibias] 3
 pin vmid m3 {*}[column_top $column_x vmid] 4
 pin vmid_sense m3 {*}[column_top $column_x vmid_sense] 5
 foreach net {tap mirror tail} {
-    net_label $net m3 {*}[column_top $column_x $net]
+    tag $net m3 {*}[column_top $column_x $net]
 }
 
 finish_cell
