@@ -9,7 +9,7 @@ finding below was shown with a failing case, and the plan was fixed before the
 circuits were written or changed. The last column says what covers the finding
 now. Figures are from ``signoff run signoff/tamgauge.toml`` with both OTAs
 extracted and the other blocks as schematics, at the five corners, unless
-stated. The crossings are recorded in doc/crossings.rst.
+stated; DR20 is covered with all four blocks extracted. The crossings are recorded in doc/crossings.rst.
 
 .. list-table::
    :header-rows: 1
@@ -230,10 +230,18 @@ stated. The crossings are recorded in doc/crossings.rst.
        their devices, and testbenches that read devices by instance name
        break.
      - CI would fail when those layouts are listed
-     - Not yet needed: those blocks are still schematics, where the names
-       hold. The testbenches move to labelled nets and currents when the
-       blocks are drawn.
-     - open, with the three blocks in signoff/pending until they are drawn
+     - Testbenches read labelled nets: the reference current as v(degen)
+       over a copy of the degeneration string that the testbench places,
+       the start-up as off when sense sits within 0.1 V of vdd, and the
+       divider through a second mid-rail cell. The margin table leaves out
+       devices under 1 % of the reference current and counts them. The
+       buffer's loop opens at the mid-rail cell's vmid_sense port. The
+       start-up fault patches the bias block's layout script too.
+     - every channel testbench on the four extracted blocks at five corners
+       (``signoff run signoff/tamgauge.toml``); both start-up faults caught
+       on the drawn bias block, and open_startup_bias in
+       signoff/tamgauge_bias.toml; known-answer cases op_off_device,
+       op_on_device, op_no_reference, bias_startup_* and buffer_loop_*
    * - DR21
      - A gain of 250 would put OTA2 at a noise gain of 250, taking the
        bandwidth at ss_cold to about 1.2 kHz and the acquisition time to

@@ -543,3 +543,45 @@ CMRR with an lvt mirror load (attempt 2)
   extracted OTA, so both sides of each comparison are schematic runs.
 - Fix: none. Neither corner reached 80 dB and ss_cold lost, so the load was
   not drawn and its noise and offset were not run.
+
+Drawing the bias, mid-rail and network blocks
+---------------------------------------------
+
+The failures below were met while the three blocks were drawn. Each block's
+DRC, LVS and row are from ``signoff run`` of its own configuration.
+
+- Symptom: Magic's poly.9 rule flagged 13 places in the bias block's string
+  of res_high_po segments. Cause: the resistor ends stood 0.33 um from the
+  guard ring's diffusion, where 0.48 um is needed. Fix: the ring stands 2 um
+  past each end of the segments.
+- Symptom: Magic's capm.8 and via2.4 rules flagged 10 places at the sense
+  capacitor. Cause: the via to the bottom plate sat under the MIM. Fix: the
+  via lands on the bare strip of bottom plate beside the top plate, over the
+  string's vss track.
+- Symptom: the first floorplans were 70 % empty (the bias block at
+  13,641 um2, the mid-rail reference at 49,391 um2). Cause: the bias string
+  (four 78.66 um segments) and the divider's 356.6 um units stood upright
+  beside rows of short transistors. Fix: both lie on their side under the
+  transistor rows, which gives 7,777 and 20,611 um2 with DRC and LVS still
+  clean.
+- Symptom: Magic's licon.2 rule flagged 3 places where the gain network's two
+  resistor rings met. Cause: two guard rings that share a side leave their
+  contacts too close at the junction. Fix: the output array's ring stands
+  0.6 um apart and is joined to the other by a strap of local interconnect.
+- Symptom: the network's first image showed about 70 um of fb1 on metal4
+  running down to xcbal. Cause: xcbal sat at the bottom of its row. Fix: it
+  is top-aligned with Cf, so the fb1 bar is short.
+- Symptom: once the bias and mid-rail cells were drawn, the startup, supply
+  and op testbenches could no longer read the core and the start-up by
+  device name, the margin table would have counted xsense_up in triode
+  (Vds 1.7 uV, Vdsat 189 mV at ss_cold), and the noise, loop and psrr_split
+  testbenches placed sub-blocks of the mid-rail reference that an extracted
+  cell does not have. Cause: extraction renumbers devices and flattens the
+  cell. Fix: the reference current is read as v(degen) over a copy of the
+  degeneration string that the testbench places itself, the start-up as off
+  when its gate (sense) sits within 0.1 V of vdd, devices that carry under
+  1 % of the reference current are left out of the margin table by their
+  current and counted, the divider is read through a second mid-rail cell
+  with its buffer unbiased, and the buffer's loop opens at the cell's
+  vmid_sense port. The mid-rail cell's divider and buffer share its supply
+  pin, so psrr_split now ripples them together as the vmid path.

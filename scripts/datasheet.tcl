@@ -3,6 +3,7 @@
 # signoff run of each configuration. Usage: tclsh scripts/datasheet.tcl
 
 package require csv
+package require json
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -108,15 +109,18 @@ proc worst {spec entries} {
 proc source_text {spec config} {
     set figure [dict get $spec figure]
     if {$figure eq "model.bw_khz"} {
-        return "model fitted to the blocks, OTA extracted"
+        return "model fitted to the four extracted blocks"
     }
     if {[string match model.* $figure]} {
-        return "model against transistors, OTA extracted, other blocks schematic"
+        return "model against transistors, four blocks extracted"
     }
-    if {$config eq "signoff/tamgauge_ota.toml"} {
-        return "OTA extracted, kit resistors"
+    switch -- $config {
+        signoff/tamgauge_ota.toml { return "OTA extracted, kit resistors" }
+        signoff/tamgauge_bias.toml { return "bias block extracted, kit-device diodes" }
+        signoff/tamgauge_midrail.toml { return "mid-rail reference extracted, kit-device bias, network schematic" }
+        signoff/tamgauge_gain_network.toml { return "network extracted, OTA schematic" }
     }
-    return "transistors, OTA extracted, other blocks schematic"
+    return "transistors, four blocks extracted"
 }
 
 # One list a row: name, limit, typical, worst, where, source, testbench, configuration
@@ -158,6 +162,40 @@ proc markdown_table {header rows} {
         append table "| [join $row { | }] |\n"
     }
     return $table
+}
+
+# AREAS
+# Each drawn block's area and extracted wiring from its last signoff run
+proc block_figures {block} {
+    set path [file join build signoff $block report.json]
+    if {![file exists $path]} {
+        fail "missing $path: run make signoff first"
+    }
+    set source [open $path]
+    set report [json::json2dict [read $source]]
+    close $source
+    set figures [dict get $report figures]
+    set values {}
+    foreach name {area_um2 wiring_fF} {
+        if {![dict exists $figures $block.$name] || ![model_fit::finite [dict get $figures $block.$name]]} {
+            fail "$path has no figure $block.$name"
+        }
+        lappend values [dict get $figures $block.$name]
+    }
+    return $values
+}
+
+proc area_table {blocks} {
+    set rows {}
+    set total 0.0
+    foreach block $blocks {
+        lassign [block_figures $block] area wiring
+        set copies [expr {$block eq "tamgauge_ota" ? 2 : 1}]
+        set total [expr {$total + $copies * $area}]
+        lappend rows [list $block $copies [format %.0f $area] [format %.0f $wiring]]
+    }
+    lappend rows [list "channel, blocks alone" "" [format %.0f $total] ""]
+    return "\n.. list-table:: Drawn blocks (last signoff run of each block's configuration, extracted)\n   :header-rows: 1\n\n[rst_table {Block Copies {Area (um2)} {Extracted wiring (fF)}} $rows]\n"
 }
 
 # MODEL FIGURES
@@ -204,15 +242,17 @@ proc replace_section {path name text} {
 
 set channel_specs [read_specs signoff/tamgauge.toml]
 set channel_values [read_values build/signoff/tamgauge/spec/values.csv]
-set ota_specs [read_specs signoff/tamgauge_ota.toml]
-set ota_values [read_values build/signoff/tamgauge_ota/spec/values.csv]
+set blocks {tamgauge_ota tamgauge_bias tamgauge_midrail tamgauge_gain_network}
 foreach corner $corners {
     set model($corner) [model_figures $corner]
 }
 
 set header {Row Limit "Typical (tt)" Worst At From Testbench Configuration}
-set cells [concat [row_cells $channel_specs $channel_values signoff/tamgauge.toml] \
-    [row_cells $ota_specs $ota_values signoff/tamgauge_ota.toml]]
+set cells [row_cells $channel_specs $channel_values signoff/tamgauge.toml]
+foreach block $blocks {
+    set config signoff/$block.toml
+    lappend cells {*}[row_cells [read_specs $config] [read_values build/signoff/$block/spec/values.csv] $config]
+}
 set rows "\n.. list-table::\n   :header-rows: 1\n\n[rst_table $header $cells]\n"
 
 set agreement "\n.. list-table::\n   :header-rows: 1\n\n"
@@ -228,6 +268,7 @@ append parameters [model_table \
 append parameters \n
 
 replace_section doc/datasheet.rst ".. rows" $rows
+replace_section doc/datasheet.rst ".. areas" [area_table $blocks]
 replace_section doc/datasheet.rst ".. model agreement" $agreement
 replace_section doc/datasheet.rst ".. model parameters" $parameters
 replace_section README.md "<!-- results" "\n[markdown_table $header $cells]\n"

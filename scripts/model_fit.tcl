@@ -352,9 +352,10 @@ proc model_fit::network {frequency matrix} {
     }
 
     # BODIES
-    # vmid and out see one arm's body each, fb1 and fb2 two. The wire loads
-    # on fb1 and fb2 (tens of fF) go to vss as well, so they are read as part
-    # of R2's and R3's bodies, which moves them along arms of 1 MOhm only.
+    # vmid and out see one arm's body each, fb1 and fb2 two. The drawn
+    # network's wiring capacitance on fb1 and fb2 goes to vss as well, so it
+    # is read as part of R2's and R3's bodies, which moves it along arms of
+    # 1 MOhm only.
     foreach {name port} {c1 vmid c4 out} {
         dict set values $name [expr {-2*[lindex $y($port,vss) 1]/$omega}]
     }

@@ -40,9 +40,11 @@ case startup_ramp startup {} {{settle_us 9.0 10.5}}
 case startup_dead_core startup {core_resistance 1e15} {{absent settle_us}}
 case startup_branch_on startup {start_gate 0} {{absent settle_us}}
 
-# 0.9 uA in each OTA stand-in, 0.9 uA in the midrail's, and the core's
-# (1.8 V - Vgs)/2.6 MOhm of about 0.54 uA
-case supply_resistive supply {} {{idd_ua 3.1 3.5}}
+# Each OTA stand-in draws its leg's copy of the core current through rbias,
+# the midrail's 0.9 uA through its sourcing leg and 0.2 uA in its divider, and
+# the core (1.8 V - Vgs - v(degen))/2 MOhm of about 0.54 uA: three times the
+# core and 1.1 uA.
+case supply_resistive supply {} {{idd_ua 2.55 2.9}}
 case supply_dead_core supply {core_resistance 1e15} {{absent idd_ua}}
 
 # The stand-in network and divider are silent, as res_xhigh_po's bodies
@@ -188,17 +190,18 @@ log_case op_off_device op op_table_off_device.log {
 log_case op_on_device op op_table_on_device.log {{margin_bias_mv -190 -188}}
 log_case op_no_reference op op_table_no_reference.log {{fails}}
 
-# Each stand-in OTA draws its 0.9 uA through rbias and its ibias pin, the
-# mid-rail stand-in 0.2 uA in its 9 MOhm divider, and the bias stand-in its
-# 0.9 uA sourcing leg and a core of (1.8 V - Vgs)/(core_resistance + 0.6 MOhm
-# of string), about 0.54 uA at 2 MOhm and 0.97 uA at 1 MOhm.
+# Each stand-in OTA draws its leg's copy of the core current through rbias and
+# its ibias pin, the mid-rail stand-in 0.2 uA in its 9 MOhm divider, and the
+# bias stand-in its 0.9 uA sourcing leg and a core of (1.8 V - Vgs - v(degen))
+# /core_resistance over its 151 kOhm string, about 0.54 uA at 2 MOhm and
+# 0.97 uA at 1 MOhm.
 case currents_resistive currents {} {
-    {idd_ota1_ua 0.88 0.92} {idd_ota2_ua 0.88 0.92} {ibias_ota1_ua 0.88 0.92}
-    {ibias_ota2_ua 0.88 0.92} {idd_midrail_ua 0.195 0.205} {idd_bias_ua 1.35 1.55}
-    {idd_total_ua 3.3 3.55}
+    {idd_ota1_ua 0.50 0.58} {idd_ota2_ua 0.50 0.58} {ibias_ota1_ua 0.50 0.58}
+    {ibias_ota2_ua 0.50 0.58} {idd_midrail_ua 0.195 0.205} {idd_bias_ua 1.35 1.55}
+    {idd_total_ua 2.6 2.85}
 }
 case currents_strong_core currents {core_resistance 1meg} {
-    {idd_bias_ua 1.75 2.0} {idd_midrail_ua 0.195 0.205} {idd_ota1_ua 0.88 0.92}
+    {idd_bias_ua 1.75 2.0} {idd_midrail_ua 0.195 0.205} {idd_ota1_ua 0.90 1.03}
 }
 
 # The stand-in divider puts half of vdd's ripple on vmid, and out follows
@@ -242,3 +245,33 @@ case sampling_negative_slower sampling {ota_output_resistance 100k ota_sink_limi
 # out still rings by millivolts at the end of each window.
 case sampling_never_settles sampling {ota_pole2 1e3} {{fails}}
 case sampling_dead_channel sampling {ota_transconductance 1e-12} {{fails}}
+
+# The bias block alone: the stand-in's legs copy the core current, which
+# follows the ramp and settles as the ramp ends at 10 us.
+case bias_startup_ramp bias_startup {} {{settle_us 9.0 10.5}}
+case bias_startup_dead_core bias_startup {core_resistance 1e15} {{absent settle_us}}
+case bias_startup_branch_on bias_startup {start_gate 0} {{absent settle_us}}
+
+# The stand-in buffer has 60 dB at DC and one pole at 1 kHz, so its loop
+# crosses at 1 MHz with 90 degrees; half the transconductance halves the
+# crossover and takes 6 dB.
+case buffer_loop_one_pole buffer_loop {} {
+    {pm_deg 89.5 90.5} {ugf_khz 950 1050} {loop_dc_db 59.9 60.1}
+}
+case buffer_loop_half_gm buffer_loop {midrail_transconductance 0.5m} {
+    {pm_deg 89.5 90.5} {ugf_khz 475 525} {loop_dc_db 53.9 54.1}
+}
+case buffer_loop_dead buffer_loop {midrail_transconductance 1e-12} {{fails}}
+
+# Both loops through the network, with the second pole at 600 kHz as in
+# loop_two_poles: OTA1 holds 65.9 degrees and OTA2 89.4, so the lesser is
+# OTA1's. 270.6 pF on fb2 puts a pole at 6 kHz in OTA2's feedback (R3 || R4
+# of 98 kOhm), where its loop of 6 kHz/f crosses at 0.786 of that pole with
+# 51.8 degrees, less 0.45 of the second pole's lag: OTA2 is then the lesser.
+case network_loop_two_poles network_loop {ota_pole2 600e3} {
+    {pm_ota1_deg 64.9 66.9} {pm_ota2_deg 88.9 89.9} {pm_deg 64.9 66.9}
+}
+case network_loop_feedback_pole network_loop {ota_pole2 600e3 network_fb2_capacitance 270.6p} {
+    {pm_ota1_deg 64.9 66.9} {pm_ota2_deg 50.6 52.2} {pm_deg 50.6 52.2}
+}
+case network_loop_dead network_loop {ota_transconductance 1e-12} {{fails}}

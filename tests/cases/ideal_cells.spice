@@ -11,6 +11,7 @@
 .param gain_arm=49 midrail_ratio=0.5 midrail_output_resistance=100 first_drain=1.5 second_drain=1.5
 .param network_scale=1 network_r2=100k ota_resistor=16k ota_resistor_noisy=1 xhigh_body_noisy=0
 .param ota_well_resistance=1meg ota_well_coupling=0.01
+.param string_resistance=151k midrail_transconductance=1m network_fb2_capacitance=0
 
 * KIT-SHAPED RESISTOR
 * Named as the kit's res_high_po is inside (a head and a body), so that the
@@ -64,7 +65,8 @@ xdummy vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 * A kit nfet diode fed from vdd stands in for the core, over a copy of the
 * degeneration string so that degen carries the core current as it does in
 * the drawn block, and a pfet whose gate is sense (held at start_gate) stands
-* in for the start-up device.
+* in for the start-up device. The sinking legs copy the core current from
+* v(degen) over the string's tt value, as the block's mirror does.
 .subckt tamgauge_bias vdd vss ibias_ota1 ibias_ota2 ibias_mid
 rcore vdd core {core_resistance}
 xcore core core degen vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -74,8 +76,8 @@ xstring3 string2 string3 vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=78.66
 xstring4 string3 vss vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=78.66
 vstart_gate sense vss {start_gate}
 xstart vss sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-rleg1 ibias_ota1 vss 1meg
-rleg2 ibias_ota2 vss 1meg
+gleg1 ibias_ota1 vss degen vss {1/string_resistance}
+gleg2 ibias_ota2 vss degen vss {1/string_resistance}
 rlegm vdd ibias_mid 1meg
 .ends tamgauge_bias
 
@@ -86,7 +88,7 @@ rlegm vdd ibias_mid 1meg
 * Silent, as the bodies of the kit's res_xhigh_po are
 rupper vdd tap {9e6*(1 - midrail_ratio)} noisy=0
 rlower tap vss {9e6*midrail_ratio} noisy=0
-gin 0 pole tap vmid_sense 1m
+gin 0 pole tap vmid_sense {midrail_transconductance}
 rpole pole 0 1meg
 cpole pole 0 159.15p
 eout drive 0 pole 0 1
@@ -103,4 +105,5 @@ r1 vmid fb1 {4.9meg*network_scale} noisy=0
 xr2 fb1 v1 vss standin_res_xhigh_po value={network_r2*network_scale}
 r3 v1 fb2 {100k*network_scale} noisy=0
 r4 fb2 out {4.9e6*gain_arm/49*network_scale} noisy=0
+cfb2 fb2 vss {network_fb2_capacitance}
 .ends tamgauge_gain_network
