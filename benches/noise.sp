@@ -15,10 +15,12 @@ vprobe_vmid probe_vmid 0 dc 0
 vprobe_fb2 probe_fb2 0 dc 0
 vprobe_out probe_out 0 dc 0
 * The divider is read through a second mid-rail cell with its buffer
-* unbiased: its supply current and its labelled tap give the two halves.
+* unbiased: its supply current and its labelled tap give the two halves. The
+* cell's vmid pins sit at its supply, so that the output devices' leakage
+* (7 % of the divider's current at ff_hot with vmid at 0 V) stays out of it.
 xmid_probe probe_supply 0 0 probe_buffer probe_buffer tamgauge_midrail
 vprobe_supply probe_supply 0 dc 1
-vprobe_buffer probe_buffer 0 dc 0
+vprobe_buffer probe_buffer 0 dc 1
 
 * The OTAs' well strings are read in the circuit, from the drop that a
 * current drawn out of each well adds. Only junction leakage flows there.

@@ -585,3 +585,20 @@ DRC, LVS and row are from ``signoff run`` of its own configuration.
   with its buffer unbiased, and the buffer's loop opens at the cell's
   vmid_sense port. The mid-rail cell's divider and buffer share its supply
   pin, so psrr_split now ripples them together as the vmid path.
+
+Divider read through the mid-rail cell
+--------------------------------------
+
+- Symptom: in the first CI run on the four extracted blocks the noise
+  testbench failed at ff_hot and ff_hot_low_supply, because the divider's
+  in-circuit term (0.01334 uVrms) stood 7.6 % above the estimate by hand
+  (0.01240 uVrms), outside the 5 % that the post script allows.
+- Cause: the second mid-rail cell that reads the divider held its vmid pins
+  at 0 V, so its unbiased lvt output devices leaked from the probe's supply
+  at 125 C, about 7 % of the divider's current. The halves read 7.06 MOhm
+  in all instead of 7.63 MOhm, and the added noise resistors were low by as
+  much.
+- Fix: the probe cell's vmid pins sit at its supply, so the output devices
+  have no voltage across them. The divider reads 7.63 MOhm at ff_hot and the
+  two terms agree within 0.4 % (noise testbench, ff_hot, four blocks
+  extracted).

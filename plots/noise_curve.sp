@@ -18,7 +18,7 @@ vprobe_fb2 probe_fb2 0 dc 0
 vprobe_out probe_out 0 dc 0
 xmid_probe probe_supply 0 0 probe_buffer probe_buffer tamgauge_midrail
 vprobe_supply probe_supply 0 dc 1
-vprobe_buffer probe_buffer 0 dc 0
+vprobe_buffer probe_buffer 0 dc 1
 
 .control
 set num_threads=1

@@ -8,10 +8,11 @@ iload 0 vmid dc 0 ac 1
 * As in the noise testbench: res_xhigh_po's body is silent, so each half of
 * the divider gets a plain resistor of its probed value and a VCCS of minus
 * its conductance. The halves are read through a second mid-rail cell with
-* its buffer unbiased, from its supply current and its labelled tap.
+* its buffer unbiased, from its supply current and its labelled tap, with
+* its vmid pins at its supply to keep the output devices' leakage out.
 xmid_probe probe_supply 0 0 probe_buffer probe_buffer tamgauge_midrail
 vprobe_supply probe_supply 0 dc 1
-vprobe_buffer probe_buffer 0 dc 0
+vprobe_buffer probe_buffer 0 dc 1
 rnoise_upper vdd xmid.tap 1g
 gcancel_upper vdd xmid.tap vdd xmid.tap -1n
 rnoise_lower xmid.tap 0 1g
