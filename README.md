@@ -26,34 +26,37 @@ Figures come from the last `signoff run` of each configuration named in the tabl
 
 | Row | Limit | Typical (tt) | Worst | At | From | Testbench | Configuration |
 |---|---|---|---|---|---|---|---|
-| input_noise | at most 5 uVrms | 1.411 uVrms | 1.534 uVrms | ss_hot | transistors, OTA extracted, other blocks schematic | noise | signoff/tamgauge.toml |
-| input_noise_stretch | at most 3 uVrms (stretch) | 1.411 uVrms | 1.534 uVrms | ss_hot | transistors, OTA extracted, other blocks schematic | noise | signoff/tamgauge.toml |
-| supply_current | at most 40 uA | 21.38 uA | 21.38 uA | tt | transistors, OTA extracted, other blocks schematic | supply | signoff/tamgauge.toml |
-| gain_error | -3 to 3 % | -0.1101 % | -0.1914 % | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | gain | signoff/tamgauge.toml |
-| offset_sigma | at most 1.5 mV, sigma of 30 | 0.7196 mV | 0.7305 mV | ss_cold, sigma of 30 samples | transistors, OTA extracted, other blocks schematic | offset | signoff/tamgauge.toml |
-| bandwidth | at least 2 kHz | 7.22 kHz | 5.675 kHz | ss_cold | transistors, OTA extracted, other blocks schematic | ac | signoff/tamgauge.toml |
-| phase_margin_ota1 | at least 55 deg | 74.57 deg | 71.16 deg | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | loop | signoff/tamgauge.toml |
-| phase_margin_ota2 | at least 55 deg | 83.97 deg | 83.25 deg | ff_hot | transistors, OTA extracted, other blocks schematic | loop | signoff/tamgauge.toml |
-| phase_margin_buffer | at least 55 deg | 70.82 deg | 67.24 deg | ff_hot | transistors, OTA extracted, other blocks schematic | loop | signoff/tamgauge.toml |
-| reference_startup | at most 100 us | 12.1 us | 13.48 us | ss_cold | transistors, OTA extracted, other blocks schematic | startup | signoff/tamgauge.toml |
-| cmrr | at least 80 dB, every sample of 30 (stretch) | 77.35 dB | 75.25 dB | ff_hot_low_supply sample 20 | transistors, OTA extracted, other blocks schematic | cmrr | signoff/tamgauge.toml |
-| channel_typical | at most 3 % | 0.1988 % | 0.1988 % | tt | transistors, OTA extracted, other blocks schematic | channel | signoff/tamgauge.toml |
-| channel | at most 3 % | 0.1988 % | 0.3249 % | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | channel | signoff/tamgauge.toml |
-| model_bandwidth | at most 10 % | 1.089 % | 2.264 % | ff_hot | model against transistors, OTA extracted, other blocks schematic | model | signoff/tamgauge.toml |
-| op_margin_ota1 | at least 50 mV | 401.9 mV | 209.5 mV | ss_cold | transistors, OTA extracted, other blocks schematic | op | signoff/tamgauge.toml |
-| op_margin_ota2 | at least 50 mV | 451.1 mV | 209.5 mV | ss_cold | transistors, OTA extracted, other blocks schematic | op | signoff/tamgauge.toml |
-| op_margin_buffer | at least 50 mV | 336 mV | 188.8 mV | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | op | signoff/tamgauge.toml |
-| op_margin_bias | at least 50 mV | 483.5 mV | 261.5 mV | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | op | signoff/tamgauge.toml |
-| dc_gain_ota1 | at least 86 dB | 84.87 dB | 81.93 dB | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | loop | signoff/tamgauge.toml |
-| dc_gain_ota2 | at least 86 dB | 95.95 dB | 93.49 dB | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | loop | signoff/tamgauge.toml |
-| psrr_100hz | at least 74 dB | 77.13 dB | 74.95 dB | ss_cold | transistors, OTA extracted, other blocks schematic | psrr | signoff/tamgauge.toml |
-| psrr_1khz | at least 54 dB | 57.11 dB | 54.92 dB | ss_cold | transistors, OTA extracted, other blocks schematic | psrr | signoff/tamgauge.toml |
-| psrr_100khz | at least 20 dB | 24.56 dB | 24.06 dB | ff_hot_low_supply | transistors, OTA extracted, other blocks schematic | psrr | signoff/tamgauge.toml |
-| acquisition_time | at most 200 us | 100.9 us | 135.7 us | ss_cold | transistors, OTA extracted, other blocks schematic | sampling | signoff/tamgauge.toml |
-| model_own_bandwidth | at least 2 kHz | 7.299 kHz | 5.695 kHz | ss_cold | model fitted to the blocks, OTA extracted | model | signoff/tamgauge.toml |
-| model_noise | at most 10 % | 0.2495 % | 0.3275 % | ff_hot_low_supply | model against transistors, OTA extracted, other blocks schematic | model | signoff/tamgauge.toml |
-| model_gain | at most 0.5 % | 0.02743 % | 0.08136 % | ff_hot_low_supply | model against transistors, OTA extracted, other blocks schematic | model | signoff/tamgauge.toml |
-| ota_phase_margin | at least 55 deg | 65.16 deg | 60.54 deg | ff_hot_low_supply | OTA extracted, kit resistors | ota_loop | signoff/tamgauge_ota.toml |
+| input_noise | at most 5 uVrms | 1.411 uVrms | 1.534 uVrms | ss_hot | transistors, four blocks extracted | noise | signoff/tamgauge.toml |
+| input_noise_stretch | at most 3 uVrms (stretch) | 1.411 uVrms | 1.534 uVrms | ss_hot | transistors, four blocks extracted | noise | signoff/tamgauge.toml |
+| supply_current | at most 40 uA | 21.38 uA | 21.38 uA | tt | transistors, four blocks extracted | supply | signoff/tamgauge.toml |
+| gain_error | -3 to 3 % | -0.1098 % | -0.1911 % | ff_hot_low_supply | transistors, four blocks extracted | gain | signoff/tamgauge.toml |
+| offset_sigma | at most 1.5 mV, sigma of 30 | 0.6809 mV | 0.6869 mV | ss_cold, sigma of 30 samples | transistors, four blocks extracted | offset | signoff/tamgauge.toml |
+| bandwidth | at least 2 kHz | 7.221 kHz | 5.694 kHz | ss_cold | transistors, four blocks extracted | ac | signoff/tamgauge.toml |
+| phase_margin_ota1 | at least 55 deg | 74.25 deg | 70.78 deg | ff_hot_low_supply | transistors, four blocks extracted | loop | signoff/tamgauge.toml |
+| phase_margin_ota2 | at least 55 deg | 84.04 deg | 83.43 deg | ff_hot | transistors, four blocks extracted | loop | signoff/tamgauge.toml |
+| phase_margin_buffer | at least 55 deg | 71.09 deg | 67.73 deg | ff_hot | transistors, four blocks extracted | loop | signoff/tamgauge.toml |
+| reference_startup | at most 100 us | 11.37 us | 12.77 us | ss_cold | transistors, four blocks extracted | startup | signoff/tamgauge.toml |
+| cmrr | at least 80 dB, every sample of 30 (stretch) | 81.15 dB | 74.54 dB | ff_hot_low_supply sample 8 | transistors, four blocks extracted | cmrr | signoff/tamgauge.toml |
+| channel_typical | at most 3 % | 0.1979 % | 0.1979 % | tt | transistors, four blocks extracted | channel | signoff/tamgauge.toml |
+| channel | at most 3 % | 0.1979 % | 0.3242 % | ff_hot_low_supply | transistors, four blocks extracted | channel | signoff/tamgauge.toml |
+| model_bandwidth | at most 10 % | 1.148 % | 2.331 % | ff_hot | model against transistors, four blocks extracted | model | signoff/tamgauge.toml |
+| op_margin_ota1 | at least 50 mV | 401.9 mV | 209.5 mV | ss_cold | transistors, four blocks extracted | op | signoff/tamgauge.toml |
+| op_margin_ota2 | at least 50 mV | 451.1 mV | 209.5 mV | ss_cold | transistors, four blocks extracted | op | signoff/tamgauge.toml |
+| op_margin_buffer | at least 50 mV | 335.9 mV | 188.8 mV | ff_hot_low_supply | transistors, four blocks extracted | op | signoff/tamgauge.toml |
+| op_margin_bias | at least 50 mV | 483.5 mV | 261.5 mV | ff_hot_low_supply | transistors, four blocks extracted | op | signoff/tamgauge.toml |
+| dc_gain_ota1 | at least 86 dB | 84.87 dB | 81.93 dB | ff_hot_low_supply | transistors, four blocks extracted | loop | signoff/tamgauge.toml |
+| dc_gain_ota2 | at least 86 dB | 95.95 dB | 93.49 dB | ff_hot_low_supply | transistors, four blocks extracted | loop | signoff/tamgauge.toml |
+| psrr_100hz | at least 74 dB | 77.22 dB | 75.03 dB | ss_cold | transistors, four blocks extracted | psrr | signoff/tamgauge.toml |
+| psrr_1khz | at least 54 dB | 57.19 dB | 55 dB | ss_cold | transistors, four blocks extracted | psrr | signoff/tamgauge.toml |
+| psrr_100khz | at least 20 dB | 25.09 dB | 24.57 dB | ff_hot_low_supply | transistors, four blocks extracted | psrr | signoff/tamgauge.toml |
+| acquisition_time | at most 200 us | 100.7 us | 135.1 us | ss_cold | transistors, four blocks extracted | sampling | signoff/tamgauge.toml |
+| model_own_bandwidth | at least 2 kHz | 7.304 kHz | 5.718 kHz | ss_cold | model fitted to the four extracted blocks | model | signoff/tamgauge.toml |
+| model_noise | at most 10 % | 0.2502 % | 0.3275 % | ff_hot_low_supply | model against transistors, four blocks extracted | model | signoff/tamgauge.toml |
+| model_gain | at most 0.5 % | 0.03204 % | 0.08396 % | ff_hot_low_supply | model against transistors, four blocks extracted | model | signoff/tamgauge.toml |
+| ota_phase_margin | at least 55 deg | 65.09 deg | 60.53 deg | ff_hot_low_supply | OTA extracted, kit resistors | ota_loop | signoff/tamgauge_ota.toml |
+| bias_startup | at most 100 us | 12.41 us | 13.75 us | ss_cold | bias block extracted, kit-device diodes | bias_startup | signoff/tamgauge_bias.toml |
+| buffer_phase_margin | at least 55 deg | 70.59 deg | 67.31 deg | ff_hot | mid-rail reference extracted, kit-device bias, network schematic | buffer_loop | signoff/tamgauge_midrail.toml |
+| network_phase_margin | at least 55 deg | 74.11 deg | 68.94 deg | ff_hot_low_supply | network extracted, OTA schematic | network_loop | signoff/tamgauge_gain_network.toml |
 
 <!-- results end -->
 
@@ -77,7 +80,7 @@ The project needs these on the machine:
 | gnuplot (gnuplot-nox) | `make plots` and `make noise-record`, which install it when it is missing |
 | a Python with the klayout module | `make layout-image` only ($PYTHON_EXE) |
 
-The SKY130 kit must be installed as sky130A under $PDK_ROOT, which defaults to /opt/pdk. `signoff`, the sign-off command, comes with the machine (on the PATH as /usr/local/bin/signoff), and this project only calls it. .ci/run installs the Debian packages it uses, stops at once when a tool or the kit is missing, and then runs `make test`, which took about 18 minutes on 8 cores.
+The SKY130 kit must be installed as sky130A under $PDK_ROOT, which defaults to /opt/pdk. `signoff`, the sign-off command, comes with the machine (on the PATH as /usr/local/bin/signoff), and this project only calls it. .ci/run installs the Debian packages it uses, stops at once when a tool or the kit is missing, and then runs `make test`, which took about 16 minutes on 8 cores (930 s for the whole of .ci/run).
 
 The verdicts read as follows here:
 - SIGNOFF PASS is the only verdict that is signed off. The four drawn blocks (signoff/tamgauge_ota.toml, tamgauge_bias.toml, tamgauge_midrail.toml and tamgauge_gain_network.toml) end PASS.
