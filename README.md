@@ -60,7 +60,7 @@ Figures come from the last `signoff run` of each configuration named in the tabl
 
 <!-- results end -->
 
-dc_gain_ota1 is missed at every corner after three recorded attempts (doc/records/) and stands in signoff/pending, marked out of reach. The CMRR stretch row misses its 80 dB in some samples at every corner (doc/datasheet.rst, section CMRR). A stretch row gates nothing, so signoff prints it as a note and refuses it a place on the pending list. The datasheet (doc/datasheet.rst) gives the model's parameters per corner, the plots and the noise record.
+dc_gain_ota1 is missed at every corner after three recorded attempts (doc/records/) and stands in signoff/pending, marked out of reach. The CMRR stretch row misses its 80 dB in 1, 2 and 11 of 30 samples at ss_hot, ff_hot and ff_hot_low_supply in the last run, and holds at tt and ss_cold (doc/datasheet.rst, sections CMRR and Drawn blocks against schematics). A stretch row gates nothing, so signoff prints it as a note and refuses it a place on the pending list. The datasheet (doc/datasheet.rst) gives the model's parameters per corner, the plots and the noise record.
 
 Each drawn block has a configuration of its own (signoff/tamgauge_ota.toml, tamgauge_bias.toml, tamgauge_midrail.toml and tamgauge_gain_network.toml) with no DRC error in the kit's KLayout deck or in Magic, an LVS match and one row on its extracted netlist. The datasheet gives each block's floorplan, matching pattern and area. Rows that are missed or not built yet are listed with their reasons in signoff/pending, which CI prints.
 
