@@ -602,3 +602,16 @@ Divider read through the mid-rail cell
   have no voltage across them. The divider reads 7.63 MOhm at ff_hot and the
   two terms agree within 0.4 % (noise testbench, ff_hot, four blocks
   extracted).
+
+Crossings on a drawn network
+----------------------------
+
+- Symptom: once the network was listed with its layout, the crossings
+  record's scaled and fb1_extra runs would have simulated the extracted
+  network, so the scaled copies of its schematic changed nothing.
+- Cause: ``-D netlists=`` points the schematics at the copies, and a drawn
+  block's extracted netlist takes their place in a run.
+- Fix: those runs and the plain runs they are compared with pass
+  ``--schematic``. ``make crossings`` has not been run again since, so
+  doc/crossings.rst still holds the record made with the OTA extracted and
+  the other blocks as schematics.

@@ -214,13 +214,16 @@ proc crossings_section {} {
     append text "\nVerdicts as signoff printed them:\n\n" [verdicts $rows]
 
     # network temperature coefficient
+    # The copies change the network's schematic, which a drawn block's
+    # extracted netlist would override, so both sides of each comparison
+    # run the schematics.
     set table {}
     set all_rows {}
     foreach corner {ss_cold ss_hot} temperature {-40 125} {
         set scale [xhigh_scale $temperature]
-        lassign [simulate plain_$corner $::crossing_config loop [list --corner $corner]] rows plain
+        lassign [simulate plain_$corner $::crossing_config loop [list --corner $corner --schematic]] rows plain
         set folder [network_copy $corner $scale ""]
-        lassign [simulate scaled_$corner $::crossing_config loop [list --corner $corner -D netlists=$folder]] scaled_rows scaled
+        lassign [simulate scaled_$corner $::crossing_config loop [list --corner $corner --schematic -D netlists=$folder]] scaled_rows scaled
         lappend all_rows {*}$scaled_rows
         lappend table [list $corner [format %.3f $scale] \
             [value_of $plain phase_margin_ota1 $corner] [value_of $scaled phase_margin_ota1 $corner] \
@@ -238,8 +241,8 @@ proc crossings_section {} {
 
     # extra capacitance on fb1
     set folder [network_copy fb1_extra 1.0 "xextra fb1 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8"]
-    lassign [simulate fb1_extra $::crossing_config loop [list --corner ff_hot -D netlists=$folder]] rows extra
-    lassign [simulate fb1_plain $::crossing_config loop [list --corner ff_hot]] plain_rows plain
+    lassign [simulate fb1_extra $::crossing_config loop [list --corner ff_hot --schematic -D netlists=$folder]] rows extra
+    lassign [simulate fb1_plain $::crossing_config loop [list --corner ff_hot --schematic]] plain_rows plain
     append text "\nExtra capacitance on fb1\n------------------------\n\n"
     append text "A 15.8 x 15.8 um cap_mim_m3_1 (about 0.5 pF) is added from fb1 to vss\n"
     append text "at ff_hot. OTA1's phase margin is [value_of $plain phase_margin_ota1 ff_hot] degrees\n"
