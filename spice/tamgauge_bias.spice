@@ -1,4 +1,4 @@
-.subckt tamgauge_bias vdd vss ibias_ota1 ibias_ota2 ibias_mid
+.subckt tamgauge_bias vdd vss ibias_ota1 ibias_ota2 ibias_mid pd pd_b wake
 
 * PMOS MIRROR
 * Use lvt devices to leave drain room for the 1:8 side and the sourcing leg at ss_cold.
@@ -33,9 +33,34 @@ xsource ibias_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.1
 * The sense node is held low by its capacitor and by the leakage of xsense_down until the
 * core runs, and xstart pushes current into ngate meanwhile. Once the mirror conducts,
 * xsense_up pulls sense to vdd and xstart is left with only its off leakage (pA).
-xstart ngate sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular vth for low off leakage, a few uA kick
+* xstart_enable opens the path while pd is high, so the start-up draws nothing then.
+xstart_enable kick pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xstart, opens the kick path at pd high
+xstart ngate sense kick vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular vth for low off leakage, a few uA kick
 xsense_up sense pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the mirror unit, 0.12 uA pull-up
 xsense_down sense vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short so its leakage beats the dead core
 xsense_cap sense vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds sense low through the supply ramp
+
+* RE-ARM
+* pd returns sense to its power-on level, so every release of pd kicks the core as a
+* supply ramp does, whatever the length of the pulse.
+xrearm sense pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties xsense_cap in tens of ns
+
+* POWER-DOWN SWITCHES
+xinvert_p pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, about 1 uA of crowbar at mid-supply
+xinvert_n pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, matches xinvert_p
+xpgate_off pgate pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular vth and long for pA on pgate when off
+xngate_off ngate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular vth and long for pA on ngate when off
+
+* WAKE DELAY
+* Two quarter units of the mirror in series charge the gates of xwake_cap_a and _b, and
+* xwake_reset empties them while pd is high. Once wake sits at vdd no current flows.
+* Gate capacitors are used in place of a MIM because they store little charge below
+* threshold. At ss_cold the higher threshold leaves less swing to charge, which offsets
+* the lower reference current there.
+xwake_a wake_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with xwake_b an eighth of the mirror unit
+xwake_b wake pgate wake_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series half of the charging source
+xwake_reset wake pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the wake gates well within a 1 us pulse
+xwake_cap_a vss wake vss vss sky130_fd_pr__nfet_01v8 w=12 l=16 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ with xwake_cap_b 3.2 pF in inversion, 26 to 47 us over corners
+xwake_cap_b vss wake vss vss sky130_fd_pr__nfet_01v8 w=12 l=16 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ second half, the row's height caps w
 
 .ends
