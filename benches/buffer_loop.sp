@@ -20,8 +20,8 @@ xrb_2 rb_1 ibias 0 sky130_fd_pr__res_xhigh_po w=0.69 l=385
 
 * BUFFER
 * vmid_sense sits on the loaded net, so the probe below opens the loop at the
-* cell's ports.
-xmid vdd 0 ibias buffer_drive vmid tamgauge_midrail
+* cell's ports. pd is held low.
+xmid vdd 0 ibias buffer_drive vmid 0 tamgauge_midrail
 
 * LOAD
 * The channel's network loads the buffer through R1 and the balance capacitor

@@ -8,6 +8,8 @@ set pair_w 15.0           ;# half of each input device
 set pair_l 6.0
 set load_w 5.5
 set load_l 8.0
+set switch_w 12.0         ;# each of the divider switch's two halves
+set switch_l 4.0
 set cap_side 30.0
 
 # PLACEMENT
@@ -19,7 +21,7 @@ set tail_pattern {D A A B A A D}
 set pair_pattern {D A B B A D}
 set load_pattern {D A B B A B A A B D}
 set column_pitch 1.2
-set columns {vss vdd ibias tail mirror tap vmid vmid_sense}
+set columns {vss vdd supply ibias tail mirror tap vmid vmid_sense}
 
 set top tamgauge_midrail
 source [file join [file dirname [info script]] draw.tcl]
@@ -80,7 +82,7 @@ foreach letter $div_pattern {
 set div_top [expr {$y - $div_pitch}]
 
 lassign $div_y(T) t1 t2 t3 t4
-column_end vdd $div_near $t1
+column_end supply $div_near $t1
 join_ends $div_far $t1 $t2 $far_track
 join_ends $div_near $t2 $t3
 join_ends $div_far $t3 $t4 $far_track
@@ -102,10 +104,11 @@ foreach y $div_y(D) {
 
 # ROWS
 # The tail mirror, the pair and the load mirror stand side by side over the
-# divider, each in a ring of its own. Sources and drains reach a shared field
-# of tracks under the rings, gates a field over them.
+# divider, each in a ring of its own, and the divider's switch shares the
+# load's n-well. Sources and drains reach a shared field of tracks under the
+# rings, gates a field over them.
 set field_y0 [expr {$div_top + 2.4}]
-set y [tracks field {vss tail ibias mirror vmid vdd} $field_y0 1]
+set y [tracks field {vss tail ibias mirror vmid vdd supply} $field_y0 1]
 set ring_y0 [expr {$y + 1.2}]
 set device_y0 [expr {$ring_y0 + 1.5}]
 
@@ -114,8 +117,9 @@ set tail_ring_y1 [expr {$tail_yc + $tail_w / 2.0 + 1.5}]
 set pair_yc [expr {$device_y0 + $pair_w / 2.0}]
 set pair_ring_y1 [expr {$pair_yc + $pair_w / 2.0 + 1.5}]
 set load_yc [expr {$device_y0 + $load_w / 2.0}]
-set load_ring_y1 [expr {$load_yc + $load_w / 2.0 + 1.5}]
-set field_top [tracks field.top {ibias tap vmid_sense mirror} \
+set switch_yc [expr {$device_y0 + $switch_w / 2.0}]
+set load_ring_y1 [expr {max($load_yc + $load_w / 2.0, $switch_yc + $switch_w / 2.0) + 1.5}]
+set field_top [tracks field.top {ibias tap vmid_sense mirror pd} \
     [expr {max($tail_ring_y1, $pair_ring_y1, $load_ring_y1) + 1.2}] 1]
 
 set ring_x0 [expr {$channel_x1 + 2.2}]
@@ -138,7 +142,13 @@ set ring_x0 [expr {$ring_x1 + 3.0}]
 set x [mos_row field p sky130_fd_pr__pfet_01v8_lvt $load_w $load_l $load_pattern \
     {A {mirror mirror vdd} B {mirror vmid vdd}} {A xloaddiode B xloadout D xloaddummy} \
     [expr {$ring_x0 + 1.5 + $load_l / 2.0}] $load_yc [expr {$load_l + 2.0}] $load_ring_y1 vdd]
-set ring_x1 [expr {$x + $load_l / 2.0 + 1.5}]
+set switch_pitch [expr {$switch_l + 2.0}]
+set switch_x0 [expr {$x + $load_l / 2.0 + 2.0 + $switch_l / 2.0}]
+tap_strip p [expr {$x + $load_l / 2.0 + 1.0}] [expr {$load_yc - $load_w / 2.0}] \
+    [expr {$load_yc + $load_w / 2.0}] $load_ring_y1
+set x [mos_row field p sky130_fd_pr__pfet_01v8 $switch_w $switch_l {A A} \
+    {A {pd supply vdd}} {A xswitch} $switch_x0 $switch_yc $switch_pitch $load_ring_y1 vdd]
+set ring_x1 [expr {$x + $switch_l / 2.0 + 1.5}]
 box values [um $ring_x0] [um $ring_y0] [um $ring_x1] [um $load_ring_y1]
 sky130::nwell_draw
 
@@ -186,7 +196,8 @@ pin vss m3 {*}[column_top $column_x vss] 2
 pin ibias m3 {*}[column_top $column_x ibias] 3
 pin vmid m3 {*}[column_top $column_x vmid] 4
 pin vmid_sense m3 {*}[column_top $column_x vmid_sense] 5
-foreach net {tap mirror tail} {
+pin pd m2 $track_x0(pd.field.top) $track_y(pd.field.top) 6
+foreach net {tap mirror tail supply} {
     tag $net m3 {*}[column_top $column_x $net]
 }
 
