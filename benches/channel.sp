@@ -2,7 +2,7 @@ tamgauge channel: bridge steps of 0, +10 and -10 mV from the supply ramp
 .include benches/bridge.spice
 .include spice/tamgauge_channel.spice
 
-xchannel vdd 0 inp inn out vmid tamgauge_channel
+xchannel vdd 0 inp inn out vmid 0 tamgauge_channel
 
 * BRIDGE STEPS
 vsig inp bridge_p pwl(0 0 1m 0 1.01m 10m 2m 10m 2.01m -10m 3m -10m)

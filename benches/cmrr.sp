@@ -2,7 +2,7 @@ tamgauge cmrr: common-mode steps of -0.1 and +0.1 V around 0.5 V
 .include benches/bridge.spice
 .include spice/tamgauge_channel.spice
 
-xchannel vdd 0 inp inn out vmid tamgauge_channel
+xchannel vdd 0 inp inn out vmid 0 tamgauge_channel
 
 * Settled windows of a transient from the supply ramp stand for DC, because a
 * DC solution of the extracted channel can settle a few mV away from the

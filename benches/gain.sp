@@ -2,7 +2,7 @@ tamgauge gain: bridge steps of -10 and +10 mV from the supply ramp
 .include benches/bridge.spice
 .include spice/tamgauge_channel.spice
 
-xchannel vdd 0 inp inn out vmid tamgauge_channel
+xchannel vdd 0 inp inn out vmid 0 tamgauge_channel
 
 * A transient from the ramp rather than a DC sweep, because a DC solution of
 * the extracted channel can settle a few mV away from the state that the ramp

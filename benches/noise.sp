@@ -3,7 +3,7 @@ tamgauge noise: input noise from 0.1 to 10 Hz through a noiseless bridge
 .include spice/tamgauge_channel.spice
 .param bridge_noisy=0
 
-xchannel vdd 0 inp inn out vmid tamgauge_channel
+xchannel vdd 0 inp inn out vmid 0 tamgauge_channel
 .include benches/nodeset.spice
 vsig inp bridge_p dc 0 ac 1
 
@@ -18,7 +18,7 @@ vprobe_out probe_out 0 dc 0
 * unbiased: its supply current and its labelled tap give the two halves. The
 * cell's vmid pins sit at its supply, so that the output devices' leakage
 * (7 % of the divider's current at ff_hot with vmid at 0 V) stays out of it.
-xmid_probe probe_supply 0 0 probe_buffer probe_buffer tamgauge_midrail
+xmid_probe probe_supply 0 0 probe_buffer probe_buffer 0 tamgauge_midrail
 vprobe_supply probe_supply 0 dc 1
 vprobe_buffer probe_buffer 0 dc 1
 

@@ -2,7 +2,7 @@ tamgauge offset: inputs shorted at 0.5 V, then a 1 mV step in the same run
 .include benches/bridge.spice
 .include spice/tamgauge_channel.spice
 
-xchannel vdd 0 inp inn out vmid tamgauge_channel
+xchannel vdd 0 inp inn out vmid 0 tamgauge_channel
 
 * The channel starts from the supply ramp, because a DC solution of the
 * extracted channel can settle a few mV away from the state that the ramp

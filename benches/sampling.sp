@@ -5,7 +5,7 @@ tamgauge sampling: the ADC's 10 pF reset at vss, then switched across out and vm
 * The ADC's capacitor is switched below, so the fixture's static one is removed.
 .param adc_static_capacitance=0
 
-xchannel vdd 0 inp inn out vmid tamgauge_channel
+xchannel vdd 0 inp inn out vmid 0 tamgauge_channel
 
 * BRIDGE
 * +10 mV from the supply ramp, -10 mV from 1.5 ms

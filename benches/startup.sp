@@ -3,7 +3,7 @@ tamgauge startup: reference current after a 10 us supply ramp
 .include benches/reference_probe.spice
 .include spice/tamgauge_channel.spice
 
-xchannel vdd 0 inp inn out vmid tamgauge_channel
+xchannel vdd 0 inp inn out vmid 0 tamgauge_channel
 vsig inp bridge_p dc 0
 
 .control

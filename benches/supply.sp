@@ -3,7 +3,7 @@ tamgauge supply: settled supply current after the ramp
 .include benches/reference_probe.spice
 .include spice/tamgauge_channel.spice
 
-xchannel vdd 0 inp inn out vmid tamgauge_channel
+xchannel vdd 0 inp inn out vmid 0 tamgauge_channel
 vsig inp bridge_p dc 0
 
 .control

@@ -3,7 +3,7 @@ tamgauge noise_curve: input noise density from 0.1 Hz to 1 kHz through a noisele
 .include spice/tamgauge_channel.spice
 .param bridge_noisy=0
 
-xchannel vdd 0 inp inn out vmid tamgauge_channel
+xchannel vdd 0 inp inn out vmid 0 tamgauge_channel
 .include benches/nodeset.spice
 vsig inp bridge_p dc 0 ac 1
 
@@ -16,7 +16,7 @@ vprobe_fb1 probe_fb1 0 dc 0
 vprobe_vmid probe_vmid 0 dc 0
 vprobe_fb2 probe_fb2 0 dc 0
 vprobe_out probe_out 0 dc 0
-xmid_probe probe_supply 0 0 probe_buffer probe_buffer tamgauge_midrail
+xmid_probe probe_supply 0 0 probe_buffer probe_buffer 0 tamgauge_midrail
 vprobe_supply probe_supply 0 dc 1
 vprobe_buffer probe_buffer 0 dc 1
 

@@ -2,7 +2,7 @@ tamgauge psrr_curve: supply rejection, written out as a curve
 .include benches/bridge.spice
 .include spice/tamgauge_channel.spice
 
-xchannel vdd 0 inp inn out vmid tamgauge_channel
+xchannel vdd 0 inp inn out vmid 0 tamgauge_channel
 .include benches/nodeset.spice
 vsig inp bridge_p dc 0 ac 0
 

@@ -17,6 +17,14 @@ set blocks {
 # current alone, and each block's count of them is printed.
 set off_share 0.01
 
+# A power-down switch that conducts in normal operation sits in deep triode by
+# design. It is recognised by |Vds| under 5 mV with |Vgs| over 90 % of the
+# supply (its gate at a rail), listed apart, and its count must equal the
+# count that the op testbench states for the schematics, so that a device
+# that falls into triode by mistake is never hidden.
+set switch_vds 0.005
+set switch_gate_share 0.9
+
 proc fail {message} {
     puts stderr "op_margins: $message"
     exit 1
@@ -30,15 +38,18 @@ if {[catch {open $log} source]} {
 set lines [split [read $source] \n]
 close $source
 
-# REFERENCE CURRENT
-set reference ""
+# REFERENCE CURRENT, SUPPLY AND SWITCHES
+lassign {"" "" ""} reference supply expected
 foreach line $lines {
-    if {[regexp {^reference current (\S+) uA} $line -> value]} {
-        set reference $value
-    }
+    regexp {^reference current (\S+) uA} $line -> reference
+    regexp {^supply (\S+) V} $line -> supply
+    regexp {^switches expected ([0-9]+)$} $line -> expected
 }
 if {![string is double -strict $reference] || $reference <= 0} {
     fail "no reference current in $log"
+}
+if {![string is double -strict $supply] || $supply <= 0 || $expected eq ""} {
+    fail "no supply or expected switch count in $log"
 }
 set off_current [expr {$off_share * $reference * 1e-6}]
 
@@ -47,6 +58,7 @@ set off_current [expr {$off_share * $reference * 1e-6}]
 set devices {}
 set vds {}
 set vdsat {}
+set vgs {}
 set current {}
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
@@ -54,30 +66,37 @@ foreach line $lines {
         device { lappend devices {*}[lrange $words 1 end] }
         vds { lappend vds {*}[lrange $words 1 end] }
         vdsat { lappend vdsat {*}[lrange $words 1 end] }
+        vgs { lappend vgs {*}[lrange $words 1 end] }
         id { lappend current {*}[lrange $words 1 end] }
     }
 }
 if {![llength $devices]} {
     fail "no margin table in $log"
 }
-foreach {row values} [list vds $vds vdsat $vdsat id $current] {
+foreach {row values} [list vds $vds vdsat $vdsat vgs $vgs id $current] {
     if {[llength $values] != [llength $devices]} {
         fail "table rows disagree: [llength $devices] devices, [llength $values] $row"
     }
 }
 
 # LEAST MARGIN OF EACH BLOCK
+set switches {}
 foreach {block prefix} $blocks {
     set least ""
     set off 0
-    foreach device $devices drain $vds saturation $vdsat flow $current {
+    foreach device $devices drain $vds saturation $vdsat gate $vgs flow $current {
         if {[string first $prefix $device] != 0} continue
-        if {![string is double -strict $drain] || ![string is double -strict $saturation]
-                || ![string is double -strict $flow] || [string match -nocase *nan* $drain$saturation$flow]} {
-            fail "unreadable values for $device: $drain $saturation $flow"
+        foreach value [list $drain $saturation $gate $flow] {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+                fail "unreadable values for $device: $drain $saturation $gate $flow"
+            }
         }
         if {abs($flow) < $off_current} {
             incr off
+            continue
+        }
+        if {abs($drain) < $switch_vds && abs($gate) > $switch_gate_share * $supply} {
+            lappend switches "$device at [format %.3g [expr {$drain*1e3}]] mV"
             continue
         }
         set margin [expr {abs($drain) - abs($saturation)}]
@@ -91,4 +110,13 @@ foreach {block prefix} $blocks {
     }
     puts "margin_${block}_mv = [format %.4g [expr {$least*1e3}]]"
     puts "least margin in $block at $least_device, $off devices off left out"
+}
+
+# SWITCHES
+puts "switches = [llength $switches]"
+foreach switch $switches {
+    puts "switch $switch"
+}
+if {[llength $switches] != $expected} {
+    fail "[llength $switches] conducting switches found where the schematics hold $expected"
 }

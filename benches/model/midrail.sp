@@ -1,7 +1,7 @@
 tamgauge model: level, output resistance and noise of the mid-rail reference
 vsupply vdd 0 dc {vdd}
-xbias vdd 0 ibias_ota1 ibias_ota2 ibias_mid tamgauge_bias
-xmid vdd 0 ibias_mid vmid vmid tamgauge_midrail
+xbias vdd 0 ibias_ota1 ibias_ota2 ibias_mid 0 pd_b wake tamgauge_bias
+xmid vdd 0 ibias_mid vmid vmid 0 tamgauge_midrail
 iload 0 vmid dc 0 ac 1
 
 * DIVIDER BODY NOISE
@@ -10,7 +10,7 @@ iload 0 vmid dc 0 ac 1
 * its conductance. The halves are read through a second mid-rail cell with
 * its buffer unbiased, from its supply current and its labelled tap, with
 * its vmid pins at its supply to keep the output devices' leakage out.
-xmid_probe probe_supply 0 0 probe_buffer probe_buffer tamgauge_midrail
+xmid_probe probe_supply 0 0 probe_buffer probe_buffer 0 tamgauge_midrail
 vprobe_supply probe_supply 0 dc 1
 vprobe_buffer probe_buffer 0 dc 1
 rnoise_upper vdd xmid.tap 1g

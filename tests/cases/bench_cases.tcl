@@ -173,8 +173,15 @@ case op_second_tight op {second_drain 0.1} {
     {margin_ota1_mv -500 50} {margin_ota2_mv -500 50} {margin_buffer_mv 400 2000}
 }
 case op_both_loose op {} {
-    {margin_ota1_mv 900 1450} {margin_ota2_mv 900 1450}
+    {margin_ota1_mv 900 1450} {margin_ota2_mv 900 1450} {switches 2 2}
 }
+
+# The two halves of the mid-rail stand-in's divider switch are the
+# conducting switches that op.sp expects. Made 8 um long they drop some
+# 14 mV and the count falls to 0; with both OTAs' headroom devices at 1 mV
+# under a gate at the supply, two more are counted. Either count must fail.
+case op_switch_weak op {divider_switch_length 8} {{fails}}
+case op_switch_extra op {headroom_gate 1.8 first_drain 1m} {{fails}}
 case op_dead_core op {core_resistance 1e15} {{fails}}
 
 # The margin table cut short, and a log with no table, must fail.
@@ -275,3 +282,32 @@ case network_loop_feedback_pole network_loop {ota_pole2 600e3 network_fb2_capaci
     {pm_ota1_deg 64.9 66.9} {pm_ota2_deg 50.6 52.2} {pm_deg 50.6 52.2}
 }
 case network_loop_dead network_loop {ota_transconductance 1e-12} {{fails}}
+
+# POWER-DOWN
+# In pd the stand-ins draw standby_current and nothing else from vdd.
+case pd_current_known pd_current {standby_current 10n} {{pd_current_na 9.9 10.1}}
+case pd_current_double pd_current {standby_current 20n} {{pd_current_na 19.8 20.2}}
+case pd_current_negative pd_current {standby_current -10n} {{fails}}
+
+# OTA2 closes its loop at 300 kHz over a noise gain of 50, tau = 26.5 us.
+# Held at 0 V in pd, both integrators restart together, and out - vmid
+# settles from -0.9 V to 0.25 mV of +0.5 V in 217 us, 8.2 tau, in all three
+# cases (a pure pole from 1.4 V would take 8.6 tau).
+case wake_up_known wake_up {} {
+    {wake_up_us 205 230} {wake_a_us 205 230} {wake_b_us 205 230} {wake_c_us 205 230}
+    {level_a_mv 495 505} {level_c_mv 495 505}
+}
+case wake_up_half_gm wake_up {ota_transconductance 0.5m} {{wake_up_us 415 450}}
+
+# With a long standby_delay the integrators hold their levels through pd,
+# so case (c) only recovers from vmid's drop and is the quicker. With
+# standby_delay at 1.5 ms only the 2 ms pd of case (c) pulls them, here to
+# 100 V, and case (c) is the slower.
+case wake_up_worst_first wake_up {standby_delay 1} {
+    {wake_up_us 205 230} {wake_a_us 205 230} {wake_c_us 40 150}
+}
+case wake_up_worst_last wake_up {standby_delay 1.5m standby_level 100} {
+    {wake_c_us 240 265} {wake_up_us 240 265} {wake_a_us 205 230}
+}
+case wake_up_dead_channel wake_up {ota_transconductance 1e-12} {{absent wake_up_us}}
+case wake_up_gain_off wake_up {gain_arm 40} {{absent wake_up_us}}
