@@ -7,8 +7,9 @@
 * Four 1.125 MOhm units per half give 9 MOhm (0.2 uA) and keep the tap at
 * exactly half of vdd. The width of 0.69 um keeps the ratio sigma near 0.03 %.
 * The switch at the top cuts the divider's current in pd. It sits in deep
-* triode in operation and drops under 0.1 % of the upper half.
-xswitcha supply pd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half of 24/4, 3.7 to 3.9 kOhm over the corners against 4.5 kOhm, regular vt and 4 um long for under 1 nA in pd at ff_hot
+* triode in operation and drops under 0.9 mV, which moves the tap by under
+* 0.05 % of vdd/2.
+xswitcha supply pd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half of 24/4, 3.7 to 3.9 kOhm over the corners against 4.5 kOhm, regular vt and 4 um long for 0.2 nA in pd at ff_hot
 xswitchb supply pd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half of 24/4, no taller than the pair's row
 xrtop1 supply top1 vss sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=356.6 $ 1.125 MOhm unit
 xrtop2 top1 top2 vss sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=356.6 $ 1.125 MOhm unit

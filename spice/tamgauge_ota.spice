@@ -121,11 +121,10 @@ xcc9 comp out sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
 * for little leakage when hot.
 xpd_bias ibias pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the mirror gate to vdd, off leakage into the diode far below its 0.5 uA
 xpd_first first pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the driver off, off leakage into first far below the pair's current
-* The pair's channel forms and vanishes at every pd edge and kicks the well,
-* which would then settle through the filter. wake holds the well on vdd in pd
-* and until the tail has settled. The device is small, because its channel
-* charge and overlap reach the well when wake rises and in operation it
-* couples vdd into the well past the filter.
-xwake well wake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 100 kOhm on at ss_cold against the pair's kick of tens of nA, 2 fC of channel charge
+* The pair's channel forms and vanishes at every pd edge and kicks the well
+* by about 0.1 V, which would then settle through the filter. wake holds the
+* well on vdd in pd and until the tail has settled. The device is small,
+* because its channel charge and overlap reach the well when wake rises.
+xwake well wake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2 fC of channel charge, holds the kick within 30 mV at ss_cold
 
 .ends
