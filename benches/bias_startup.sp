@@ -4,11 +4,10 @@ tamgauge bias_startup: reference current of the bias block alone after a 10 us s
 vsupply vdd_source 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply vdd_source vdd 1
 
-* Normal operation: pd at vss. pd_b and wake each see the gate of a small
-* pfet, as the OTAs load them.
-xbias vdd 0 ibias_ota1 ibias_ota2 ibias_mid 0 pd_b wake tamgauge_bias
+* Normal operation: pd at vss. pd_b sees the gate of a small pfet, as the
+* OTAs load it.
+xbias vdd 0 ibias_ota1 ibias_ota2 ibias_mid 0 pd_b tamgauge_bias
 xload_pd_b vdd pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_wake vdd wake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LEG LOADS
 * The bias diode of each client: the pfet diode of either OTA and the nfet

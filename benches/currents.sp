@@ -6,10 +6,10 @@ vsig inp bridge_p dc 0
 * Wired as tamgauge_channel wires them, except that every block takes vdd
 * and vss through its own 0 V source. The sources only read the block's
 * current and carry no signal.
-xbias vdd_bias vss_bias ibias_ota1 ibias_ota2 ibias_mid vss_bias pd_b wake tamgauge_bias
+xbias vdd_bias vss_bias ibias_ota1 ibias_ota2 ibias_mid vss_bias pd_b tamgauge_bias
 xmid vdd_mid vss_mid ibias_mid vmid vmid vss_mid tamgauge_midrail
-xota1 vdd_ota1 vss_ota1 inn fb1 v1 ibias_ota1 vss_ota1 pd_b wake tamgauge_ota
-xota2 vdd_ota2 vss_ota2 inp fb2 out ibias_ota2 vss_ota2 pd_b wake tamgauge_ota
+xota1 vdd_ota1 vss_ota1 inn fb1 v1 ibias_ota1 vss_ota1 pd_b tamgauge_ota
+xota2 vdd_ota2 vss_ota2 inp fb2 out ibias_ota2 vss_ota2 pd_b tamgauge_ota
 xnetwork v1 fb1 vmid fb2 out 0 tamgauge_gain_network
 
 vdd_bias vdd vdd_bias dc 0

@@ -9,10 +9,10 @@ vsig inp bridge_p dc 0
 * the output to its load and a 0 A source into the output, used only for the
 * AC runs. They are the one ideal element between blocks, and only this
 * testbench has them.
-xbias vdd 0 ibias_ota1 ibias_ota2 ibias_mid 0 pd_b wake tamgauge_bias
+xbias vdd 0 ibias_ota1 ibias_ota2 ibias_mid 0 pd_b tamgauge_bias
 xmid vdd 0 ibias_mid buffer_drive vmid 0 tamgauge_midrail
-xota1 vdd 0 inn fb1 ota1_drive ibias_ota1 0 pd_b wake tamgauge_ota
-xota2 vdd 0 inp fb2 ota2_drive ibias_ota2 0 pd_b wake tamgauge_ota
+xota1 vdd 0 inn fb1 ota1_drive ibias_ota1 0 pd_b tamgauge_ota
+xota2 vdd 0 inp fb2 ota2_drive ibias_ota2 0 pd_b tamgauge_ota
 xnetwork v1 fb1 vmid fb2 out 0 tamgauge_gain_network
 .nodeset v(fb1)=0.5 v(fb2)=0.5 v(v1)=0.49 v(vmid)={vdd/2} v(out)={vdd/2}
 

@@ -22,8 +22,8 @@ xrb2_3 rb2_2 rb2_3 0 sky130_fd_pr__res_xhigh_po w=0.69 l=180
 xrb2_4 rb2_3 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=180
 
 * AMPLIFIERS AND NETWORK
-xota1 vdd 0 in1 fb1 ota1_drive ibias1 0 vdd vdd tamgauge_ota
-xota2 vdd 0 in2 fb2 ota2_drive ibias2 0 vdd vdd tamgauge_ota
+xota1 vdd 0 in1 fb1 ota1_drive ibias1 0 vdd tamgauge_ota
+xota2 vdd 0 in2 fb2 ota2_drive ibias2 0 vdd tamgauge_ota
 xnetwork v1 fb1 vmid fb2 out 0 tamgauge_gain_network
 .nodeset v(fb1)=0.5 v(fb2)=0.5 v(v1)=0.49 v(out)=0.9
 

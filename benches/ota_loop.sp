@@ -17,8 +17,8 @@ xrb_2 rb_1 rb_2 0 sky130_fd_pr__res_xhigh_po w=0.69 l=180
 xrb_3 rb_2 rb_3 0 sky130_fd_pr__res_xhigh_po w=0.69 l=180
 xrb_4 rb_3 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=180
 
-* pd held low, pd_b and wake high
-xota vdd 0 in fb1 ota_drive ibias 0 vdd vdd tamgauge_ota
+* pd held low, pd_b high
+xota vdd 0 in fb1 ota_drive ibias 0 vdd tamgauge_ota
 
 * FEEDBACK NETWORK
 * The channel's own network: R1 from the 0.9 V level, R2 with Cf across it,

@@ -10,10 +10,10 @@ vdd_bias supply_bias vdd dc 0 ac 0
 vdd_ota1 supply_ota1 vdd dc 0 ac 0
 vdd_ota2 supply_ota2 vdd dc 0 ac 0
 
-xbias supply_bias 0 ibias_ota1 ibias_ota2 ibias_mid 0 pd_b wake tamgauge_bias
+xbias supply_bias 0 ibias_ota1 ibias_ota2 ibias_mid 0 pd_b tamgauge_bias
 xmid supply_midrail 0 ibias_mid vmid vmid 0 tamgauge_midrail
-xota1 supply_ota1 0 inn fb1 v1 ibias_ota1 0 pd_b wake tamgauge_ota
-xota2 supply_ota2 0 inp fb2 out ibias_ota2 0 pd_b wake tamgauge_ota
+xota1 supply_ota1 0 inn fb1 v1 ibias_ota1 0 pd_b tamgauge_ota
+xota2 supply_ota2 0 inp fb2 out ibias_ota2 0 pd_b tamgauge_ota
 xnetwork v1 fb1 vmid fb2 out 0 tamgauge_gain_network
 .nodeset v(fb1)=0.5 v(fb2)=0.5 v(v1)=0.49 v(vmid)={vdd/2} v(out)={vdd/2}
 

@@ -8,7 +8,7 @@ set res_pitch 2.0
 set res_head 1.08          ;# end of the resistor cell past the centre of its contact
 set cap_side 10.0
 set column_pitch 1.2
-set columns {vdd vss ngate pgate degen sense ibias_ota1 ibias_ota2 ibias_mid pd pd_b wake}
+set columns {vdd vss ngate pgate degen sense ibias_ota1 ibias_ota2 ibias_mid pd pd_b}
 
 set top tamgauge_bias
 source [file join [file dirname [info script]] draw.tcl]
@@ -16,8 +16,8 @@ source [file join [file dirname [info script]] draw.tcl]
 # NFET ROW
 # The core unit sits in the middle with a sink on each side and four units of
 # the 1:8 side beyond each sink, so the core, the sinks and the 1:8 side share
-# one centroid. xsense_down, the power-down switches and the wake gates stand
-# past the right dummy.
+# one centroid. xsense_down and the power-down switches stand past the right
+# dummy.
 set core [list sky130_fd_pr__nfet_01v8 $core_w $core_l]
 set nfet_units [list \
     [list xndummy0 {*}$core dummy {} {}] \
@@ -36,15 +36,12 @@ set nfet_units [list \
     [list xsense_down sky130_fd_pr__nfet_01v8 1.0 0.5 vss sense vss] \
     [list xrearm sky130_fd_pr__nfet_01v8 1.0 1.0 pd sense vss] \
     [list xngate_off sky130_fd_pr__nfet_01v8 1.0 2.0 pd ngate vss] \
-    [list xinvert_n sky130_fd_pr__nfet_01v8 1.0 8.0 pd pd_b vss] \
-    [list xwake_reset sky130_fd_pr__nfet_01v8 1.0 1.0 pd wake vss] \
-    [list xwake_cap_a sky130_fd_pr__nfet_01v8 $core_w 16.0 wake vss vss] \
-    [list xwake_cap_b sky130_fd_pr__nfet_01v8 $core_w 16.0 wake vss vss]]
+    [list xinvert_n sky130_fd_pr__nfet_01v8 1.0 8.0 pd pd_b vss]]
 
 set nfet_ring_y0 0.0
-set y [tracks nfet {vss ngate pgate degen ibias_ota1 ibias_ota2 sense pd_b wake} 1.2 1]
+set y [tracks nfet {vss ngate pgate degen ibias_ota1 ibias_ota2 sense pd_b} 1.2 1]
 set nfet_yc [expr {$y + 1.0 + $core_w / 2.0}]
-set y [tracks nfet.top {ngate vss pd wake} [expr {$nfet_yc + $core_w / 2.0 + 1.2}] 1]
+set y [tracks nfet.top {ngate vss pd} [expr {$nfet_yc + $core_w / 2.0 + 1.2}] 1]
 set nfet_ring_y1 [expr {$y + 1.2}]
 set ring_x0 0.0
 set x [unit_row nfet n $nfet_units [expr {$ring_x0 + 1.5 + $core_l / 2.0}] $nfet_yc \
@@ -56,7 +53,7 @@ sky130::subconn_guard_draw
 # PFET ROW
 # The diode sits between the other mirror unit and the sourcing leg. The
 # start-up pfets share the well past the right dummy with the power-down
-# switches and the wake source.
+# switches.
 set mirror [list sky130_fd_pr__pfet_01v8_lvt $mirror_w $mirror_l]
 set pfet_units [list \
     [list xpdummy0 {*}$mirror dummy {} {}] \
@@ -68,12 +65,10 @@ set pfet_units [list \
     [list xstart sky130_fd_pr__pfet_01v8 1.0 1.0 sense ngate kick] \
     [list xstart_enable sky130_fd_pr__pfet_01v8 1.0 1.0 pd kick vdd] \
     [list xpgate_off sky130_fd_pr__pfet_01v8 1.0 2.0 pd_b pgate vdd] \
-    [list xinvert_p sky130_fd_pr__pfet_01v8 1.0 8.0 pd pd_b vdd] \
-    [list xwake_a sky130_fd_pr__pfet_01v8_lvt 1.0 16.0 pgate wake_mid vdd] \
-    [list xwake_b sky130_fd_pr__pfet_01v8_lvt 1.0 16.0 pgate wake wake_mid]]
+    [list xinvert_p sky130_fd_pr__pfet_01v8 1.0 8.0 pd pd_b vdd]]
 
 set pfet_ring_y0 [expr {$nfet_ring_y1 + 3.0}]
-set y [tracks pfet {vdd pgate ngate ibias_mid sense kick pd_b wake_mid wake} [expr {$pfet_ring_y0 + 1.2}] 1]
+set y [tracks pfet {vdd pgate ngate ibias_mid sense kick pd_b} [expr {$pfet_ring_y0 + 1.2}] 1]
 set pfet_yc [expr {$y + 1.0 + $mirror_w / 2.0}]
 set y [tracks pfet.top {pgate sense pd pd_b} [expr {$pfet_yc + $mirror_w / 2.0 + 1.2}] 1]
 set pfet_ring_y1 [expr {$y + 1.2}]
@@ -151,7 +146,6 @@ pin ibias_ota2 m3 {*}[column_top $column_x ibias_ota2] 4
 pin ibias_mid m3 {*}[column_top $column_x ibias_mid] 5
 pin pd m3 {*}[column_top $column_x pd] 6
 pin pd_b m3 {*}[column_top $column_x pd_b] 7
-pin wake m3 {*}[column_top $column_x wake] 8
 foreach net {ngate pgate degen sense} {
     tag $net m3 {*}[column_top $column_x $net]
 }

@@ -15,13 +15,11 @@ set cc_side 25.67
 set cc_nx 3
 set cc_ny 3
 set well_res_l 34.0       ;# each of the well filter's segments
-set well_res_count 29
+set well_res_count 7
 set well_res_pitch 1.6
 set well_cap_side 30.0
 set hold_w 1.0            ;# power-down hold of the driver and pull-up of ibias
 set hold_l 4.0
-set wake_w 1.0
-set wake_l 0.5
 
 # PLACEMENT
 # A and B are the two sides, D a dummy. The degeneration strings follow the
@@ -159,14 +157,14 @@ box values [um $load_ring_x0] [um $pair_ring_y0] [um $pair_ring_x1] [um $pair_ri
 sky130::nwell_draw
 
 # POWER-DOWN DEVICES
-# The driver's hold in a p-tap ring and the pull-up and well hold in an n-well
+# The driver's hold in a p-tap ring and the pull-up in an n-well
 # stand in the free band right of the pair, above the pair's tracks. Each
 # ring is tied to its source in local interconnect.
 set hold_ring_x0 [expr {$pair_ring_x1 + 3.0}]
 set hold_ring_y0 [expr {$track_y(well.pair) + 1.5}]
-set y [tracks hold {vss first vdd ibias well} [expr {$hold_ring_y0 + 1.2}] 1]
+set y [tracks hold {vss first vdd ibias} [expr {$hold_ring_y0 + 1.2}] 1]
 set hold_yc [expr {$y + 1.0 + $hold_w / 2.0}]
-set y [tracks hold.top {pd pd_b wake} [expr {$hold_yc + $hold_w / 2.0 + 1.2}] 1]
+set y [tracks hold.top {pd pd_b} [expr {$hold_yc + $hold_w / 2.0 + 1.2}] 1]
 set hold_ring_y1 [expr {$y + 1.2}]
 set hold_bottom [expr {$hold_yc - $hold_w / 2.0 + 0.1}]
 
@@ -184,7 +182,7 @@ sky130::subconn_guard_draw
 
 set x0 [expr {$x1 + 3.0}]
 set x [expr {$x0 + 1.5}]
-foreach {name gate drain w l} [list xpd_bias pd_b ibias $hold_w $hold_l xwake wake well $wake_w $wake_l] {
+foreach {name gate drain w l} [list xpd_bias pd_b ibias $hold_w $hold_l] {
     set x [expr {$x + $l / 2.0}]
     device $name sky130_fd_pr__pfet_01v8 $x [expr {$hold_yc + $diff_shift(p)}] \
         w $w l $l nf 1 guard 0 botc 0 topc 1
@@ -369,6 +367,5 @@ pin out m3 {*}[column_top $column_x out] 5
 pin ibias m3 {*}[column_top $column_x ibias] 6
 pin pd m2 $track_x0(pd.hold.top) $track_y(pd.hold.top) 7
 pin pd_b m2 $track_x0(pd_b.hold.top) $track_y(pd_b.hold.top) 8
-pin wake m2 $track_x0(wake.hold.top) $track_y(wake.hold.top) 9
 
 finish_cell

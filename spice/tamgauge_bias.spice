@@ -1,4 +1,4 @@
-.subckt tamgauge_bias vdd vss ibias_ota1 ibias_ota2 ibias_mid pd pd_b wake
+.subckt tamgauge_bias vdd vss ibias_ota1 ibias_ota2 ibias_mid pd pd_b
 
 * PMOS MIRROR
 * Use lvt devices to leave drain room for the 1:8 side and the sourcing leg at ss_cold.
@@ -51,16 +51,5 @@ xinvert_n pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 p
 xpgate_off pgate pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular vth and long for pA on pgate when off
 xngate_off ngate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular vth and long for pA on ngate when off
 
-* WAKE DELAY
-* Two quarter units of the mirror in series charge the gates of xwake_cap_a and _b, and
-* xwake_reset empties them while pd is high. Once wake sits at vdd no current flows.
-* Gate capacitors are used in place of a MIM because they store little charge below
-* threshold. At ss_cold the higher threshold leaves less swing to charge, which offsets
-* the lower reference current there.
-xwake_a wake_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with xwake_b an eighth of the mirror unit
-xwake_b wake pgate wake_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series half of the charging source
-xwake_reset wake pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the wake gates well within a 1 us pulse
-xwake_cap_a vss wake vss vss sky130_fd_pr__nfet_01v8 w=12 l=16 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ with xwake_cap_b 3.2 pF in inversion, 26 to 47 us over corners
-xwake_cap_b vss wake vss vss sky130_fd_pr__nfet_01v8 w=12 l=16 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ second half, the row's height caps w
 
 .ends

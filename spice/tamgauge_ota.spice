@@ -1,4 +1,4 @@
-.subckt tamgauge_ota vdd vss inp inn out ibias pd pd_b wake
+.subckt tamgauge_ota vdd vss inp inn out ibias pd pd_b
 
 * BIAS MIRROR
 * One unit is 0.5 uA. The tail takes six units and the second-stage load ten.
@@ -26,39 +26,21 @@ xm2d first inp tail well sky130_fd_pr__pfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 p
 * WELL FILTER
 * The pair couples its n-well into fb1 and fb2 through its gate-to-body
 * capacitance (about 1.3 pF a side). The well therefore takes vdd through an RC
-* low-pass near 6 kHz, which serves 100 kHz. Only the well's junction leakage
-* flows in the resistor. The resistor is 29 segments of 34 um, which fold beside
+* low-pass near 25 kHz, which serves 100 kHz. Only the well's junction leakage
+* flows in the resistor. The resistor is 7 segments of 34 um, which fold beside
 * the load, and the capacitor's bottom plate sits on vss.
-xrwell0 vdd well_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34 $ 251 kOhm, 7.3 MOhm in all, narrowest drawable width for the most ohms a square
+* Every pd edge kicks the well by up to 0.1 V as the pair's channel forms or
+* vanishes, and out - vmid follows the well. A 7.3 MOhm filter took some 60 us
+* to relax and missed the wake-up time at ss_cold, while this one costs about
+* 0.5 dB at 100 kHz.
+xrwell0 vdd well_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34 $ 251 kOhm, 1.76 MOhm in all, narrowest drawable width for the most ohms a square
 xrwell1 well_1 well_2 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
 xrwell2 well_2 well_3 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
 xrwell3 well_3 well_4 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
 xrwell4 well_4 well_5 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
 xrwell5 well_5 well_6 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
-xrwell6 well_6 well_7 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
-xrwell7 well_7 well_8 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
-xrwell8 well_8 well_9 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
-xrwell9 well_9 well_10 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
-xrwell10 well_10 well_11 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
-xrwell11 well_11 well_12 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
-xrwell12 well_12 well_13 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
-xrwell13 well_13 well_14 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
-xrwell14 well_14 well_15 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
-xrwell15 well_15 well_16 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
-xrwell16 well_16 well_17 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
-xrwell17 well_17 well_18 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
-xrwell18 well_18 well_19 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
-xrwell19 well_19 well_20 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
-xrwell20 well_20 well_21 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
-xrwell21 well_21 well_22 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
-xrwell22 well_22 well_23 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
-xrwell23 well_23 well_24 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
-xrwell24 well_24 well_25 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
-xrwell25 well_25 well_26 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
-xrwell26 well_26 well_27 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
-xrwell27 well_27 well_28 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
-xrwell28 well_28 well vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
-xcwell1 well vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, two give 26 us with the resistor
+xrwell6 well_6 well vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=34
+xcwell1 well vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, two give 6.3 us with the resistor
 xcwell2 well vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * DEGENERATED MIRROR LOAD
@@ -121,10 +103,5 @@ xcc9 comp out sky130_fd_pr__cap_mim_m3_1 w=25.67 l=25.67
 * for little leakage when hot.
 xpd_bias ibias pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the mirror gate to vdd, off leakage into the diode far below its 0.5 uA
 xpd_first first pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the driver off, off leakage into first far below the pair's current
-* The pair's channel forms and vanishes at every pd edge and kicks the well
-* by about 0.1 V, which would then settle through the filter. wake holds the
-* well on vdd in pd and until the tail has settled. The device is small,
-* because its channel charge and overlap reach the well when wake rises.
-xwake well wake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2 fC of channel charge, holds the kick within 30 mV at ss_cold
 
 .ends

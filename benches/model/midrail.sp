@@ -1,6 +1,6 @@
 tamgauge model: level, output resistance and noise of the mid-rail reference
 vsupply vdd 0 dc {vdd}
-xbias vdd 0 ibias_ota1 ibias_ota2 ibias_mid 0 pd_b wake tamgauge_bias
+xbias vdd 0 ibias_ota1 ibias_ota2 ibias_mid 0 pd_b tamgauge_bias
 xmid vdd 0 ibias_mid vmid vmid 0 tamgauge_midrail
 iload 0 vmid dc 0 ac 1
 

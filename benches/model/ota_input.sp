@@ -3,11 +3,11 @@ tamgauge model: input capacitance of the OTA at its inverting input
 * second stage where its offset puts it, which the inverting input does not
 * see, because its gate faces the tail and the load's diode.
 vsupply vdd 0 dc {vdd}
-xbias vdd 0 ibias_ota1 ibias_ota2 ibias_mid 0 pd_b wake tamgauge_bias
+xbias vdd 0 ibias_ota1 ibias_ota2 ibias_mid 0 pd_b tamgauge_bias
 xmid vdd 0 ibias_mid vmid vmid 0 tamgauge_midrail
 vplus plus 0 dc 0.5
 vminus minus 0 dc 0.5 ac 1
-xota vdd 0 plus minus out ibias_ota1 0 pd_b wake tamgauge_ota
+xota vdd 0 plus minus out ibias_ota1 0 pd_b tamgauge_ota
 cload out 0 10p
 
 .control

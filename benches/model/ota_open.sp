@@ -4,7 +4,7 @@ tamgauge model: open-loop gain and input noise of one OTA with its real load
 
 * SUPPLY AND BIAS
 vsupply vdd 0 dc {vdd}
-xbias vdd 0 ibias_ota1 ibias_ota2 ibias_mid 0 pd_b wake tamgauge_bias
+xbias vdd 0 ibias_ota1 ibias_ota2 ibias_mid 0 pd_b tamgauge_bias
 xmid vdd 0 ibias_mid vmid vmid 0 tamgauge_midrail
 vin in 0 dc 0.5 ac 0
 

@@ -9,8 +9,8 @@
 *
 * With pd high every stand-in stops drawing from vdd, the bias block alone
 * draws standby_current, and each OTA's integrator is pulled to
-* standby_level once pd has been high for standby_delay. pd_b and wake follow
-* pd at once.
+* standby_level once pd has been high for standby_delay. pd_b follows pd at
+* once.
 .param ota_transconductance=1m ota_pole2=1e12 ota_output_resistance=100 core_resistance=2meg start_gate=1.8
 .param ota_source_limit=1 ota_sink_limit=1 ota_common_error=0 ota_pole_resistance=100meg
 .param gain_arm=49 midrail_ratio=0.5 midrail_output_resistance=100 first_drain=1.5 second_drain=1.5
@@ -35,7 +35,7 @@ rbody t1 t2 {value - 200} noisy={xhigh_body_noisy}
 rend2 t2 r1 100
 .ends standin_res_xhigh_po
 
-.subckt tamgauge_ota vdd vss inp inn out ibias pd pd_b wake
+.subckt tamgauge_ota vdd vss inp inn out ibias pd pd_b
 * The ideal parts are silent. The kit-shaped resistor in series with inp
 * carries no current, so its whole 4kTR lands at the input.
 xrin inp inp_body vss standin_res_high_po
@@ -77,7 +77,7 @@ xdummy vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 * the drawn block, and a pfet whose gate is sense (held at start_gate) stands
 * in for the start-up device. The sinking legs copy the core current from
 * v(degen) over the string's tt value, as the block's mirror does.
-.subckt tamgauge_bias vdd vss ibias_ota1 ibias_ota2 ibias_mid pd pd_b wake
+.subckt tamgauge_bias vdd vss ibias_ota1 ibias_ota2 ibias_mid pd pd_b
 bcore vdd core i = v(vdd, core)/{core_resistance}*max(min((0.9 - v(pd, vss))/0.3 + 0.5, 1), 0)
 xcore core core degen vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xstring1 degen string1 vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=78.66
@@ -91,7 +91,6 @@ gleg2 ibias_ota2 vss degen vss {1/string_resistance}
 blegm vdd ibias_mid i = v(vdd, ibias_mid)/1meg*max(min((0.9 - v(pd, vss))/0.3 + 0.5, 1), 0)
 bstandby vdd vss i = {standby_current}*max(min((v(pd, vss) - 0.9)/0.3 + 0.5, 1), 0)
 epd_b pd_b vss vdd pd 1
-ewake wake vss vdd pd 1
 .ends tamgauge_bias
 
 * MIDRAIL
