@@ -24,7 +24,7 @@ let differential = v(inp) - v(inn)
 let error_ota1 = v(xchannel.fb1) - v(inn)
 let error_ota2 = v(xchannel.fb2) - v(inp)
 set windows = ( out_mid v1_mid fb1_mid fb2_mid vmid_mid out_low common_low out_high common_high out_step differential_mid differential_step )
-set windows = ( $windows vmid_low vmid_high error_ota1_low error_ota1_high error_ota2_low error_ota2_high )
+set windows = ( $windows vmid_low vmid_high vmid_step error_ota1_low error_ota1_high error_ota2_low error_ota2_high )
 set windows = ( $windows v1_low v1_high fb1_low fb1_high fb2_low fb2_high )
 foreach name $windows
   let $name = 1e99
@@ -52,6 +52,7 @@ meas tran v1_high avg v(xchannel.v1) from=2.9m to=3m
 meas tran fb1_high avg v(xchannel.fb1) from=2.9m to=3m
 meas tran fb2_high avg v(xchannel.fb2) from=2.9m to=3m
 meas tran out_step avg v(out) from=3.9m to=4m
+meas tran vmid_step avg v(vmid) from=3.9m to=4m
 meas tran differential_step avg differential from=3.9m to=4m
 foreach name $windows
   if $name = 1e99
@@ -65,8 +66,13 @@ let ratio_21 = (v1_mid - fb1_mid)/(fb1_mid - vmid_mid)
 let ratio_43 = (out_mid - fb2_mid)/(fb2_mid - v1_mid)
 let ratio_error = (ratio_21*ratio_43 - 1)*100
 
-let common_gain = (out_high - out_low)/(common_high - common_low)
-let differential_gain = (out_step - out_mid)/(differential_step - differential_mid)
+* The ADC samples out - vmid, so vmid's own move with the common mode (R1's
+* current into the buffer's output resistance) cancels in cmrr_db. The figure
+* on out alone is printed beside it.
+let common_gain = (out_high - vmid_high - out_low + vmid_low)/(common_high - common_low)
+let common_gain_out = (out_high - out_low)/(common_high - common_low)
+let differential_gain = (out_step - vmid_step - out_mid + vmid_mid)/(differential_step - differential_mid)
+let differential_gain_out = (out_step - out_mid)/(differential_step - differential_mid)
 if abs(differential_gain) < 1
   echo "cmrr: the channel does not amplify"
   quit 1
@@ -74,9 +80,10 @@ end
 
 * SPLIT OF THE COMMON-MODE GAIN
 * With g = R4/R3, k = R2/R1 and each OTA's error at its inverting input,
-* out = (1 + g)(inp + error_ota2) - g (1 + k)(inn + error_ota1) + g k vmid,
-* so a common-mode step splits into the four terms below. g and k are
-* averaged over the two windows, and what the split leaves is printed too.
+* out - vmid = (1 + g)(inp + error_ota2) - g (1 + k)(inn + error_ota1)
+* + (g k - 1) vmid, so a common-mode step splits into the four terms below.
+* g and k are averaged over the two windows, and what the split leaves is
+* printed too. On out alone the vmid term is g k times vmid's move instead.
 let step = common_high - common_low
 let g_low = (out_low - fb2_low)/(fb2_low - v1_low)
 let g_high = (out_high - fb2_high)/(fb2_high - v1_high)
@@ -85,7 +92,8 @@ let k_high = (v1_high - fb1_high)/(fb1_high - vmid_high)
 let g = (g_low + g_high)/2
 let k = (k_low + k_high)/2
 let ratio_term = 1 - g*k
-let vmid_term = g*k*(vmid_high - vmid_low)/step
+let vmid_term = (g*k - 1)*(vmid_high - vmid_low)/step
+let vmid_term_out = g*k*(vmid_high - vmid_low)/step
 let ota1_term = -g*(1 + k)*(error_ota1_high - error_ota1_low)/step
 let ota2_term = (1 + g)*(error_ota2_high - error_ota2_low)/step
 let term_sum = ratio_term + vmid_term + ota1_term + ota2_term
@@ -93,11 +101,15 @@ let term_residual = common_gain - term_sum
 
 * The common-mode gain takes either sign over the mismatch samples.
 let cmrr = db(abs(differential_gain/common_gain))
+let cmrr_out = db(abs(differential_gain_out/common_gain_out))
 echo "cmrr_db = $&cmrr"
+echo "cmrr_out_db = $&cmrr_out"
 echo "common_gain = $&common_gain"
+echo "common_gain_out = $&common_gain_out"
 echo "ratio_error_pct = $&ratio_error"
 echo "ratio_term = $&ratio_term"
 echo "vmid_term = $&vmid_term"
+echo "vmid_term_out = $&vmid_term_out"
 echo "ota1_term = $&ota1_term"
 echo "ota2_term = $&ota2_term"
 echo "term_sum = $&term_sum"

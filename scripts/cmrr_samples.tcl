@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # The worst sample and the medians of a cmrr run at one corner.
 
-set figures {cmrr_db common_gain ratio_error_pct ratio_term vmid_term ota1_term ota2_term term_residual}
+set figures {cmrr_db cmrr_out_db common_gain common_gain_out ratio_error_pct ratio_term vmid_term vmid_term_out
+    ota1_term ota2_term term_residual}
 set terms {ratio_term vmid_term ota1_term ota2_term}
 
 proc fail {message} {
@@ -79,12 +80,17 @@ foreach number [lsort -integer [dict keys $samples]] {
 
 # WORST SAMPLE
 # The lowest CMRR; a tie goes to the lower sample number.
-set worst ""
-dict for {number found} $values {
-    if {$worst eq "" || [dict get $found cmrr_db] < [dict get $values $worst cmrr_db]} {
-        set worst $number
+proc lowest {values name} {
+    set worst ""
+    dict for {number found} $values {
+        if {$worst eq "" || [dict get $found $name] < [dict get $values $worst $name]} {
+            set worst $number
+        }
     }
+    return $worst
 }
+set worst [lowest $values cmrr_db]
+set worst_out [lowest $values cmrr_out_db]
 set dominant ""
 foreach name $terms {
     set size [expr {abs([dict get $values $worst $name])}]
@@ -101,13 +107,15 @@ puts "worst_sample = $worst"
 foreach name $figures {
     puts "worst_$name = [dict get $values $worst $name]"
 }
+puts "least_cmrr_out_sample = $worst_out"
+puts "least_cmrr_out_db = [dict get $values $worst_out cmrr_out_db]"
 foreach name $figures {
     set column {}
     dict for {number found} $values {
         lappend column [dict get $found $name]
     }
     puts "median_$name = [median $column]"
-    if {$name in $terms || $name eq "common_gain"} {
+    if {$name in $terms || $name in {common_gain common_gain_out vmid_term_out}} {
         set sizes {}
         foreach value $column {
             lappend sizes [expr {abs($value)}]
@@ -115,3 +123,16 @@ foreach name $figures {
         puts "median_abs_$name = [median $sizes]"
     }
 }
+
+# e's sigma over the samples, about their own mean
+set errors {}
+dict for {number found} $values {
+    lappend errors [dict get $found ratio_error_pct]
+}
+set mean [expr {[tcl::mathop::+ {*}$errors] / [llength $errors]}]
+set squares 0.0
+foreach error $errors {
+    set squares [expr {$squares + ($error - $mean) ** 2}]
+}
+set sigma [expr {[llength $errors] > 1 ? sqrt($squares / ([llength $errors] - 1)) : 0.0}]
+puts "sigma_ratio_error_pct = [format %.6g $sigma]"

@@ -89,28 +89,40 @@ case noise_body_counted_twice noise {xhigh_body_noisy 1} {{fails}}
 case noise_open_arm noise {network_r2 1e12} {{fails}}
 log_case noise_no_device_plots noise noise_no_device_plots.log {{fails}}
 
-# e = -2.04 %, common-mode gain 0.0204 against 49: 67.6 dB. The split gives
-# the ratio term -e, and OTA1's finite gain (1e5) adds g (1 + k) 1.02/1e5, or
-# 5.0e-4; vmid is stiff. OTA2's error is -out/1e5, so its term is
-# -(1 + g) 0.0204/1e5 = -1.0e-5 with g = 48.
+# e = -2.04 %, common-mode gain 0.0204 against 49: 67.6 dB on out - vmid and
+# on out alone, since vmid is stiff. The split gives the ratio term -e, and
+# OTA1's finite gain (1e5) adds g (1 + k) 1.02/1e5, or 5.0e-4. OTA2's error is
+# -out/1e5, so its term is -(1 + g) 0.0204/1e5 = -1.0e-5 with g = 48.
 case cmrr_ratio_error cmrr {gain_arm 48} {
-    {ratio_error_pct -2.08 -2.00} {cmrr_db 67.3 67.9}
+    {ratio_error_pct -2.08 -2.00} {cmrr_db 67.3 67.9} {cmrr_out_db 67.3 67.9}
+    {common_gain 0.0205 0.0213} {common_gain_out 0.0205 0.0213}
     {ratio_term 0.0200 0.0208} {ota1_term 4.7e-4 5.3e-4} {vmid_term -1e-5 1e-5}
     {ota2_term -1.1e-5 -0.9e-5} {term_residual -2e-5 2e-5}
 }
 # 49 MOhm behind the buffer's loop gain of 1000 is 48.95 kOhm at vmid. The
 # common-mode step moves R1's current, so vmid moves by 48.95k/(4.9M + 48.95k)
-# of it, 0.00989, and the common-mode gain is that plus OTA1's 5.1e-4: 73.6 dB.
+# of it, 0.00989. out follows with g k = 1 and reads 0.0100 with OTA1's
+# 5.1e-4 (73.6 dB), while out - vmid keeps OTA1's share alone (99.8 dB).
 case cmrr_vmid_term cmrr {midrail_output_resistance 49meg} {
-    {vmid_term 0.0095 0.0103} {ota1_term 4.8e-4 5.4e-4} {ratio_term -1e-5 1e-5}
-    {common_gain 0.0100 0.0108} {term_residual -2e-5 2e-5} {cmrr_db 73.3 73.9}
+    {vmid_term -1e-5 1e-5} {vmid_term_out 0.0095 0.0103} {ota1_term 4.8e-4 5.4e-4}
+    {ratio_term -1e-5 1e-5} {common_gain 4.8e-4 5.4e-4} {common_gain_out 0.0100 0.0108}
+    {term_residual -2e-5 2e-5} {cmrr_db 99.4 100.2} {cmrr_out_db 73.3 73.9}
+}
+# With e = +2.04 % (R4 = 50 units) the ratio term is -0.0204 and g k = 50/49,
+# so vmid's 0.00989 adds 0.0101 on out alone, which then reads -0.0098
+# (74.3 dB at a gain of 51), and (g k - 1) of it, 2.0e-4, on out - vmid,
+# which reads -0.0197 (68.3 dB). Out + vmid, or one figure taken for the other, falls outside.
+case cmrr_vmid_against_ratio cmrr {gain_arm 50 midrail_output_resistance 49meg} {
+    {ratio_error_pct 2.00 2.08} {ratio_term -0.0208 -0.0200} {vmid_term 1.8e-4 2.2e-4}
+    {vmid_term_out 0.0097 0.0105} {common_gain -0.0201 -0.0193} {common_gain_out -0.0102 -0.0094}
+    {cmrr_db 68.0 68.6} {cmrr_out_db 74.0 74.6} {term_residual -2e-5 2e-5}
 }
 # A gain of 1e4 at the same GBW raises OTA1's term tenfold, to 5.1e-3:
 # 79.8 dB. (A lower transconductance would also cut the GBW, and the loops
 # would not settle within the windows.)
 case cmrr_ota1_term cmrr {ota_pole_resistance 10meg} {
     {ota1_term 0.0049 0.0053} {ota2_term -1e-4 1e-4} {vmid_term -1e-5 1e-5}
-    {term_residual -5e-5 5e-5} {cmrr_db 79.5 80.1}
+    {term_residual -5e-5 5e-5} {cmrr_db 79.5 80.1} {cmrr_out_db 79.5 80.1}
 }
 # Each OTA takes 1e-4 of its common mode as input error, which OTA1's term
 # carries as -50e-4 and OTA2's as +50e-4, so the two cancel to OTA1's
@@ -127,19 +139,27 @@ case cmrr_dead_channel cmrr {ota_transconductance 1e-12} {{fails}}
 # (with 88 dB) the mean of the two middle ones, and the worst sits at the
 # lowest number in one folder and the highest in the other.
 log_case cmrr_samples_worst_lowest cmrr_samples cmrr_samples/worst_lowest {
-    {samples 3 3} {worst_sample 1 1} {worst_cmrr_db 78.1 78.3}
+    {samples 3 3} {worst_sample 1 1} {worst_cmrr_db 78.1 78.3} {worst_cmrr_out_db 79.5 79.7}
     {worst_common_gain -0.00615 -0.00613} {worst_ratio_error_pct 0.51 0.53}
-    {worst_ratio_term -0.00521 -0.00519} {worst_vmid_term 0.00089 0.00091}
+    {worst_ratio_term -0.00521 -0.00519} {worst_vmid_term_out 0.00089 0.00091}
     {worst_ota1_term -0.00211 -0.00209} {worst_ota2_term 0.00024 0.00026}
     {median_cmrr_db 84.9 85.1} {median_common_gain 0.0014 0.00142}
     {median_abs_common_gain 0.0028 0.00282} {median_ratio_term 0.00049 0.00051}
     {median_abs_ratio_term 0.00209 0.00211} {median_ota1_term -0.00041 -0.00039}
+    {least_cmrr_out_sample 1 1} {least_cmrr_out_db 79.5 79.7}
 }
 log_case cmrr_samples_worst_highest cmrr_samples cmrr_samples/worst_highest {
     {samples 4 4} {worst_sample 11 11} {worst_cmrr_db 78.1 78.3}
     {worst_ratio_term -0.00521 -0.00519} {worst_ota1_term -0.00211 -0.00209}
     {median_cmrr_db 86.4 86.6} {median_ratio_term 0.00084 0.00086}
     {median_abs_ratio_term 0.00164 0.00166} {median_ota1_term -0.00036 -0.00034}
+    {sigma_ratio_error_pct 0.326 0.328}
+}
+# The least CMRR on out alone may belong to another sample than the worst on
+# out - vmid.
+log_case cmrr_samples_out_worst_apart cmrr_samples cmrr_samples/out_worst_apart {
+    {worst_sample 1 1} {worst_cmrr_db 78.9 79.1} {worst_cmrr_out_db 80.4 80.6}
+    {least_cmrr_out_sample 2 2} {least_cmrr_out_db 78.5 78.7}
 }
 # A term missing, a value ngspice could not compute, a sample with no log,
 # two corners in one folder and no folder at all must fail.
