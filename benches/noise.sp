@@ -138,6 +138,13 @@ noise v(out) vsig lin 1 1k 1k 1
 set floor = "$&inoise_spectrum"
 print all > noise_white.txt
 
+* WHOLE BAND ON OUT - VMID
+* What one ADC sample sees without a filter, from 0.1 Hz to far beyond the
+* channel's bandwidth. The divider's noise reaches out and vmid alike, so it
+* drops out here.
+noise v(out, vmid) vsig dec 20 0.1 100meg
+set output_total = "$&onoise_total"
+
 * NETWORK BY HAND
 * With ideal OTAs and G = 1 + R4/R3, the network's term comes to about
 * R2 + R3 of noise resistance and the divider's Thevenin noise reaches out
@@ -157,6 +164,7 @@ let divider = sqrt(four_kt*upper*lower/(upper + lower)*band)/gain
 
 let vn_uvrms = $total*1e6
 let white_nv = $floor*1e9
+let output_mvrms = $output_total*1e3
 let network_hand_uvrms = network*1e6
 let divider_hand_uvrms = divider*1e6
 let r1_mohm = r1/1e6
@@ -167,7 +175,8 @@ let divider_mohm = (upper + lower)/1e6
 let well1_mohm = $well1/1e6
 let well2_mohm = $well2/1e6
 echo "vn_uvrms = $&vn_uvrms"
-echo "vn_white_nv = $&white_nv"
+echo "white_floor_input_nv = $&white_nv"
+echo "output_noise_out_vmid_mvrms = $&output_mvrms"
 echo "vn_network_by_hand_uvrms = $&network_hand_uvrms"
 echo "vn_divider_by_hand_uvrms = $&divider_hand_uvrms"
 echo "network_gain = $&gain"

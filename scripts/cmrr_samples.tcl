@@ -10,9 +10,7 @@ proc fail {message} {
     exit 1
 }
 
-proc finite {value} {
-    expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
-}
+source [file join [file dirname [info script]] post_common.tcl]
 
 proc median {values} {
     set sorted [lsort -real $values]
@@ -57,11 +55,11 @@ if {[llength $corners] != 1} {
 set values [dict create]
 foreach number [lsort -integer [dict keys $samples]] {
     set log [file join [dict get $samples $number] run.log]
-    if {[catch {open $log} source]} {
+    if {[catch {read_text $log} text]} {
         fail "sample $number has no run.log"
     }
     set found [dict create]
-    foreach line [split [read $source] \n] {
+    foreach line [split $text \n] {
         if {[regexp {^([a-z][a-z0-9_]*) = (\S+)\s*$} $line -> name value] && $name in $figures} {
             if {![finite $value]} {
                 fail "sample $number: unreadable $name = $value"
@@ -69,7 +67,6 @@ foreach number [lsort -integer [dict keys $samples]] {
             dict set found $name $value
         }
     }
-    close $source
     foreach name $figures {
         if {![dict exists $found $name]} {
             fail "sample $number: $name missing"

@@ -2,10 +2,9 @@
 # Runs the records outside CI and writes their sections of doc/crossings.rst.
 # Usage: tclsh scripts/crossings.tcl cmrange|crossings
 
-package require csv
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source scripts/post_common.tcl
 set jobs [expr {[info exists ::env(CROSSINGS_JOBS)] ? $::env(CROSSINGS_JOBS) : 4}]
 set channel_config signoff/tamgauge.toml
 set crossing_config crossings/tamgauge_crossings.toml
@@ -22,23 +21,11 @@ proc simulate {name config benches arguments} {
     set status [catch {exec {*}$command 2>@1} text]
     puts $text
     set rows [lsearch -all -inline -regexp [split $text \n] {^row }]
-    set ::netlist($name) "not stated"
-    if {[regexp {Schematic of ([^;]*);} $text -> schematic]} {
-        set drawn {}
-        foreach cell {tamgauge_bias tamgauge_ota tamgauge_gain_network tamgauge_midrail} {
-            if {[string first $cell $schematic] < 0} { lappend drawn $cell }
-        }
-        set ::netlist($name) "[join $drawn {, }] extracted, $schematic schematic"
-    }
+    set ::netlist($name) [netlist_text $text]
     set values {}
     set table [file join $out spec values.csv]
     if {[file exists $table]} {
-        set source [open $table]
-        gets $source
-        while {[gets $source line] >= 0} {
-            lappend values [csv::split $line]
-        }
-        close $source
+        set values [read_spec_values $table]
     }
     if {![llength $values]} {
         incr ::broken
@@ -57,17 +44,8 @@ proc value_of {values row where} {
     return "not run"
 }
 
-# A list-table from a header and rows of cells
 proc list_table {title header rows} {
-    set text ".. list-table:: $title\n   :header-rows: 1\n\n"
-    foreach line [linsert $rows 0 $header] {
-        set first 1
-        foreach cell $line {
-            append text [expr {$first ? "   * - " : "     - "}] $cell \n
-            set first 0
-        }
-    }
-    return $text
+    return ".. list-table:: $title\n   :header-rows: 1\n\n[list_rows $header $rows]"
 }
 
 proc verdicts {rows} {
@@ -87,11 +65,8 @@ proc network_copy {name scale extra} {
         file copy -force $file $folder
     }
     set path [file join $folder tamgauge_gain_network.spice]
-    set source [open $path]
-    set text [read $source]
-    close $source
     set lines {}
-    foreach line [split $text \n] {
+    foreach line [split [read_text $path] \n] {
         if {[regexp {^(x\S+ .*sky130_fd_pr__res_xhigh_po\S* w=\S+ l=)(\S+)(.*)$} $line -> head length tail]} {
             set line "$head[format %.4g [expr {$length*$scale}]]$tail"
         }
@@ -100,9 +75,7 @@ proc network_copy {name scale extra} {
         }
         lappend lines $line
     }
-    set sink [open $path w]
-    puts -nonewline $sink [join $lines \n]
-    close $sink
+    write_text $path [join $lines \n]
     return $folder
 }
 
@@ -118,11 +91,8 @@ proc xhigh_scale {temperature} {
 # Process, supply, temperature and passives of each corner in a
 # configuration, read from its [[corner]] tables
 proc corner_settings {config} {
-    set source [open $config]
-    set text [read $source]
-    close $source
     set settings [dict create]
-    set blocks [lrange [split [string map [list {[[corner]]} \x01] $text] \x01] 1 end]
+    set blocks [lrange [split [string map [list {[[corner]]} \x01] [read_text $config]] \x01] 1 end]
     foreach block $blocks {
         # a corner's table ends where the next table begins
         regexp {^[^\[]*} $block block
@@ -273,9 +243,7 @@ append head "figure comes from signoff sim on the netlist named in its section, 
 append head "failures are kept as they came.\n\n"
 set parts [dict create cmrange "" crossings ""]
 if {[file exists $document]} {
-    set source [open $document]
-    set old [read $source]
-    close $source
+    set old [read_text $document]
     foreach name {cmrange crossings} {
         if {[regexp ".. $name begin\n\n(.*?).. $name end\n" $old -> body]} {
             dict set parts $name $body
@@ -283,11 +251,9 @@ if {[file exists $document]} {
     }
 }
 dict set parts $mode "$section\n"
-set sink [open $document w]
-puts -nonewline $sink $head
 foreach name {cmrange crossings} {
-    puts -nonewline $sink ".. $name begin\n\n[dict get $parts $name].. $name end\n\n"
+    append head ".. $name begin\n\n[dict get $parts $name].. $name end\n\n"
 }
-close $sink
+write_text $document $head
 puts "wrote $document"
 exit [expr {$broken > 0}]

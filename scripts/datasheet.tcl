@@ -2,7 +2,6 @@
 # Writes the generated tables of doc/datasheet.rst and README.md from the last
 # signoff run of each configuration. Usage: tclsh scripts/datasheet.tcl
 
-package require csv
 package require json
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -21,13 +20,10 @@ proc read_specs {path} {
     if {![file exists $path]} {
         fail "missing $path"
     }
-    set source [open $path]
-    set lines [split [read $source] \n]
-    close $source
     set specs {}
     set current {}
     set inside 0
-    foreach line $lines {
+    foreach line [split [read_text $path] \n] {
         if {[regexp {^include\s*=\s*"([^"]+)"} $line -> included]} {
             lappend specs {*}[read_specs $included]
         }
@@ -49,17 +45,14 @@ proc read_values {path} {
     if {![file exists $path]} {
         fail "missing $path: run make signoff first"
     }
-    set source [open $path]
-    gets $source
     set values {}
-    while {[gets $source line] >= 0} {
-        lassign [csv::split $line] row where value unit netlist
-        if {![model_fit::finite $value]} {
+    foreach entry [read_spec_values $path] {
+        lassign $entry row where value unit
+        if {![finite $value]} {
             fail "$path: $row at $where reads $value"
         }
         lappend values [list $row $where $value $unit]
     }
-    close $source
     return $values
 }
 
@@ -145,17 +138,6 @@ proc row_cells {specs values config} {
     return $rows
 }
 
-proc rst_table {header rows} {
-    set table ""
-    foreach row [linsert $rows 0 $header] {
-        append table "   * - [lindex $row 0]\n"
-        foreach cell [lrange $row 1 end] {
-            append table "     - $cell\n"
-        }
-    }
-    return $table
-}
-
 proc markdown_table {header rows} {
     set table "| [join $header { | }] |\n|[string repeat {---|} [llength $header]]\n"
     foreach row $rows {
@@ -171,13 +153,11 @@ proc block_figures {block} {
     if {![file exists $path]} {
         fail "missing $path: run make signoff first"
     }
-    set source [open $path]
-    set report [json::json2dict [read $source]]
-    close $source
+    set report [json::json2dict [read_text $path]]
     set figures [dict get $report figures]
     set values {}
     foreach name {area_um2 wiring_fF} {
-        if {![dict exists $figures $block.$name] || ![model_fit::finite [dict get $figures $block.$name]]} {
+        if {![dict exists $figures $block.$name] || ![finite [dict get $figures $block.$name]]} {
             fail "$path has no figure $block.$name"
         }
         lappend values [dict get $figures $block.$name]
@@ -195,7 +175,7 @@ proc area_table {blocks} {
         lappend rows [list $block $copies [format %.0f $area] [format %.0f $wiring]]
     }
     lappend rows [list "channel, blocks alone" "" [format %.0f $total] ""]
-    return "\n.. list-table:: Drawn blocks (last signoff run of each block's configuration, extracted)\n   :header-rows: 1\n\n[rst_table {Block Copies {Area (um2)} {Extracted wiring (fF)}} $rows]\n"
+    return "\n.. list-table:: Drawn blocks (last signoff run of each block's configuration, extracted)\n   :header-rows: 1\n\n[list_rows {Block Copies {Area (um2)} {Extracted wiring (fF)}} $rows]\n"
 }
 
 # MODEL FIGURES
@@ -208,36 +188,18 @@ proc model_figures {corner} {
 }
 
 proc model_table {names labels} {
-    set table "   * - Figure\n"
-    foreach corner $::corners {
-        append table "     - $corner\n"
-    }
+    set rows {}
     foreach name $names label $labels {
-        append table "   * - $label\n"
+        set row [list $label]
         foreach corner $::corners {
             if {[catch {model_fit::figure $::model($corner) $name "model at $corner"} value]} {
                 fail $value
             }
-            append table "     - [figure_text $value]\n"
+            lappend row [figure_text $value]
         }
+        lappend rows $row
     }
-    return $table
-}
-
-# SECTIONS
-proc replace_section {path name text} {
-    set source [open $path]
-    set document [read $source]
-    close $source
-    set begin [string first "$name begin" $document]
-    set end [string first "$name end" $document]
-    if {$begin < 0 || $end < $begin} {
-        fail "$path has no section $name"
-    }
-    set begin [expr {[string first \n $document $begin] + 1}]
-    set end [expr {[string last \n $document $end] + 1}]
-    set document "[string range $document 0 [expr {$begin - 1}]]$text[string range $document $end end]"
-    model_fit::write_text $path $document
+    return [list_rows [linsert $::corners 0 Figure] $rows]
 }
 
 set channel_specs [read_specs signoff/tamgauge.toml]
@@ -253,7 +215,7 @@ foreach block $blocks {
     set config signoff/$block.toml
     lappend cells {*}[row_cells [read_specs $config] [read_values build/signoff/$block/spec/values.csv] $config]
 }
-set rows "\n.. list-table::\n   :header-rows: 1\n\n[rst_table $header $cells]\n"
+set rows "\n.. list-table::\n   :header-rows: 1\n\n[list_rows $header $cells]\n"
 
 set agreement "\n.. list-table::\n   :header-rows: 1\n\n"
 append agreement [model_table \
@@ -267,9 +229,14 @@ append parameters [model_table \
     {"OTA1 A0 (dB)" "OTA1 GBW (kHz)" "OTA1 second pole (kHz)" "OTA2 A0 (dB)" "OTA2 GBW (kHz)" "OTA2 second pole (kHz)" "OTA1 white noise (nV/rtHz)" "OTA1 1/f corner (Hz)" "OTA1 1/f exponent" "OTA2 white noise (nV/rtHz)" "OTA2 1/f corner (Hz)" "OTA2 1/f exponent" "R1 (MOhm)" "R2 (MOhm)" "R3 (MOhm)" "R4 (MOhm)" "R1 body (pF)" "R2 body (pF)" "R3 body (pF)" "R4 body (pF)" "Capacitor across R1 (pF)" "Cf (pF)" "Capacitor across R3 (pF)" "Capacitor across R4 (pF)" "fb1 to vss (pF)" "fb2 to vss (pF)" "OTA input (pF)" "vmid / vdd" "buffer output (kOhm)"}]
 append parameters \n
 
-replace_section doc/datasheet.rst ".. rows" $rows
-replace_section doc/datasheet.rst ".. areas" [area_table $blocks]
-replace_section doc/datasheet.rst ".. model agreement" $agreement
-replace_section doc/datasheet.rst ".. model parameters" $parameters
-replace_section README.md "<!-- results" "\n[markdown_table $header $cells]\n"
+# SECTIONS
+if {[catch {
+    replace_section doc/datasheet.rst ".. rows" $rows
+    replace_section doc/datasheet.rst ".. areas" [area_table $blocks]
+    replace_section doc/datasheet.rst ".. model agreement" $agreement
+    replace_section doc/datasheet.rst ".. model parameters" $parameters
+    replace_section README.md "<!-- results" "\n[markdown_table $header $cells]\n"
+} message]} {
+    fail $message
+}
 puts "wrote the tables of doc/datasheet.rst and README.md"

@@ -5,7 +5,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root scripts model_fit.tcl]
-source [file join $root scripts post_common.tcl]
 set ngspice [expr {[info exists ::env(NGSPICE)] ? $::env(NGSPICE) : "ngspice"}]
 set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 set work [file join $root build load_noise]
@@ -67,8 +66,8 @@ print all > at_1khz.txt
     return $text
 }
 
-# Input-referred power of each group at one frequency, split into its 1/f
-# part and the rest.
+# Input-referred density at one frequency, and the power of each group in
+# its 1/f parts and in the rest
 proc split_groups {values} {
     foreach name {onoise_spectrum inoise_spectrum} {
         if {![dict exists $values $name] || [dict get $values $name] <= 0} {
@@ -76,34 +75,13 @@ proc split_groups {values} {
         }
     }
     set gain [expr {[dict get $values onoise_spectrum]/[dict get $values inoise_spectrum]}]
-    set power [dict create]
-    foreach {group pattern} $::groups {
-        dict set power $group flicker 0.0
-        dict set power $group white 0.0
-    }
-    dict for {name value} $values {
-        if {[regexp {^onoise_(r\S*)_(thermal|1overf)$} $name -> device part]} {
-        } elseif {[regexp {^onoise\.(m\.\S+\.msky130_\w+)\.(\w+)$} $name -> device part]} {
-        } else {
-            continue
-        }
-        set kind [expr {$part eq "1overf" ? "flicker" : "white"}]
-        foreach {group pattern} $::groups {
-            if {[regexp $pattern $device]} {
-                dict set power $group $kind [expr {[dict get $power $group $kind] + pow($value/$gain, 2)}]
-                break
-            }
-        }
-    }
-    return [list [dict get $values inoise_spectrum] $power]
+    set devices [noise_devices $values onoise]
+    return [list [dict get $values inoise_spectrum] [group_power $::groups $devices $gain {^1overf$}] \
+        [group_power $::groups $devices $gain {^(?!1overf$|total$)}]]
 }
 
-proc total {power kind} {
-    set sum 0.0
-    dict for {group parts} $power {
-        set sum [expr {$sum + [dict get $parts $kind]}]
-    }
-    return $sum
+proc total {power} {
+    return [tcl::mathop::+ {*}[dict values $power]]
 }
 
 # RUNS
@@ -111,23 +89,23 @@ file delete -force $work
 foreach {case shorted} {degenerated 0 undegenerated 1} {
     set folder [file join $work $case]
     file mkdir $folder
-    model_fit::write_text [file join $folder .spiceinit] "set ng_nomodcheck\nset ngbehavior=hsa\n"
-    set path [model_fit::write_text [file join $folder run.sp] [deck $shorted]]
+    write_text [file join $folder .spiceinit] "set ng_nomodcheck\nset ngbehavior=hsa\n"
+    set path [write_text [file join $folder run.sp] [deck $shorted]]
     if {[catch {model_fit::ngspice $path $ngspice $root} figures]} {
         fail $figures
     }
-    lassign [split_groups [read_values [file join $folder at_1hz.txt]]] density_1hz power_1hz
-    lassign [split_groups [read_values [file join $folder at_1khz.txt]]] density_1khz power_1khz
+    lassign [split_groups [read_values [file join $folder at_1hz.txt]]] density_1hz flicker_1hz
+    lassign [split_groups [read_values [file join $folder at_1khz.txt]]] density_1khz - white_1khz
     set result($case) [dict create \
         degeneration_mv [expr {[model_fit::figure $figures degeneration_v $case]*1e3}] \
         total_1hz [expr {$density_1hz*1e9}] \
-        flicker_1hz [expr {sqrt([total $power_1hz flicker])*1e9}] \
-        load_flicker_1hz [expr {sqrt([dict get $power_1hz load flicker])*1e9}] \
-        pair_flicker_1hz [expr {sqrt([dict get $power_1hz pair flicker])*1e9}] \
-        white [expr {sqrt([total $power_1khz white])*1e9}] \
-        load_white [expr {sqrt([dict get $power_1khz load white])*1e9}] \
-        degeneration_white [expr {sqrt([dict get $power_1khz degeneration white])*1e9}] \
-        pair_white [expr {sqrt([dict get $power_1khz pair white])*1e9}] \
+        flicker_1hz [expr {sqrt([total $flicker_1hz])*1e9}] \
+        load_flicker_1hz [expr {sqrt([dict get $flicker_1hz load])*1e9}] \
+        pair_flicker_1hz [expr {sqrt([dict get $flicker_1hz pair])*1e9}] \
+        white [expr {sqrt([total $white_1khz])*1e9}] \
+        load_white [expr {sqrt([dict get $white_1khz load])*1e9}] \
+        degeneration_white [expr {sqrt([dict get $white_1khz degeneration])*1e9}] \
+        pair_white [expr {sqrt([dict get $white_1khz pair])*1e9}] \
         band_uvrms [model_fit::figure $figures band_uvrms $case]]
     puts "$case: $result($case)"
 }
@@ -147,24 +125,18 @@ set rows {
     pair_white "Pair's white noise (nV/rtHz)" %.1f
     band_uvrms "Input noise, 0.1 to 10 Hz (uVrms)" %.3f
 }
-set table ".. load noise begin\n\n"
-append table ".. This table is written by scripts/load_noise.tcl (make load-noise).\n\n"
-append table ".. list-table::\n   :header-rows: 1\n\n"
-append table "   * - Figure, input-referred\n     - Degenerated (design)\n     - Resistors shorted\n"
+set table {}
 foreach {key label format} $rows {
-    append table "   * - $label\n"
+    set line [list $label]
     foreach case {degenerated undegenerated} {
-        append table "     - [format $format [dict get $result($case) $key]]\n"
+        lappend line [format $format [dict get $result($case) $key]]
     }
+    lappend table $line
 }
-append table "\n.. load noise end"
-
-set source [open $document]
-set text [read $source]
-close $source
-if {![regexp {\.\. load noise begin.*?\.\. load noise end} $text]} {
-    fail "$document has no load noise markers"
+set text "\n.. This table is written by scripts/load_noise.tcl (make load-noise).\n\n"
+append text ".. list-table::\n   :header-rows: 1\n\n"
+append text [list_rows {"Figure, input-referred" "Degenerated (design)" "Resistors shorted"} $table]\n
+if {[catch {replace_section $document ".. load noise" $text} message]} {
+    fail $message
 }
-regsub {\.\. load noise begin.*?\.\. load noise end} $text [string map {\\ \\\\ & \\&} $table] text
-model_fit::write_text $document $text
 puts "load-noise: wrote the table in $document"

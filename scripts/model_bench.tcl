@@ -20,15 +20,13 @@ set ngspice [expr {[info exists ::env(NGSPICE)] ? $::env(NGSPICE) : "ngspice"}]
 # A deck is the title line of its file, the corner's header and cells, then
 # the rest of the file with its project paths made absolute.
 proc write_deck {name path {lines {}}} {
-    set source [open [file join $::root $path]]
-    set body [split [read $source] \n]
-    close $source
+    set body [split [read_text [file join $::root $path]] \n]
     set text "[lindex $body 0]\n.include $::header\n.include $::netlist\n"
     foreach line $lines {
         append text "$line\n"
     }
     append text [regsub -all -line {^\.include (benches|spice)/} [join [lrange $body 1 end] \n] ".include $::root/\\1/"]
-    return [model_fit::write_text [file join $::run $name.sp] $text]
+    return [write_text [file join $::run $name.sp] $text]
 }
 
 # Each run takes the kit's compatibility mode from the init folder that
@@ -41,15 +39,17 @@ proc table {name {columns 2}} {
     return [model_fit::read_table [file join $::run $name] $columns]
 }
 
-# Signed and absolute error of the model's figure against the transistors'
-proc compare {name value reference} {
+# The model's figure and the transistors' from the same testbench, with the
+# signed and absolute error of the first against the second
+proc against {name unit bench figure} {
+    set value [model_fit::figure $::model($bench) $figure "model $bench"]
+    set reference [model_fit::figure $::transistors($bench) $figure "transistor $bench"]
+    report $name$unit $value
+    report ${name}_transistors$unit $reference
     set signed [model_fit::error_pct $value $reference]
     report ${name}_error_signed_pct $signed
     report ${name}_error_pct [expr {abs($signed)}]
-}
-
-proc report {name value} {
-    puts [format "%s = %.6g" $name $value]
+    return [list $value $reference]
 }
 
 if {[catch {
@@ -129,11 +129,8 @@ if {[catch {
     foreach bench {ac noise gain} {
         set transistors($bench) [simulate transistors_$bench benches/$bench.sp]
         set deck [file join $root benches $bench.sp]
-        set source [open $deck]
-        set text [read $source]
-        close $source
         set text [string map [list ".include spice/tamgauge_channel.spice" ".include $run/channel_model_1.spice" \
-            ".include benches/nodeset.spice" "* no nodesets for the model"] $text]
+            ".include benches/nodeset.spice" "* no nodesets for the model"] [read_text $deck]]
         if {$bench eq "noise"} {
             set kept {}
             foreach line [split $text \n] {
@@ -145,7 +142,7 @@ if {[catch {
             }
             set text [join $kept \n]
         }
-        set template [model_fit::write_text [file join $run model_$bench.template] $text]
+        set template [write_text [file join $run model_$bench.template] $text]
         set model($bench) [simulate model_$bench $template $osdi]
     }
 } message]} {
@@ -155,11 +152,7 @@ if {[catch {
 
 # FIGURES
 if {[catch {
-    set bw [model_fit::figure $model(ac) bw_khz "model ac"]
-    set bw_transistors [model_fit::figure $transistors(ac) bw_khz "transistor ac"]
-    report bw_khz $bw
-    report bw_transistors_khz $bw_transistors
-    compare bw $bw $bw_transistors
+    set bw_transistors [lindex [against bw _khz ac bw_khz] 1]
 
     # OTA2's gain-bandwidth over its noise gain, which the network moves off
     set r3 [dict get $network r3]
@@ -167,18 +160,8 @@ if {[catch {
     report bw_estimate_khz $estimate
     report bw_estimate_error_signed_pct [model_fit::error_pct $estimate $bw_transistors]
 
-    set vn [model_fit::figure $model(noise) vn_uvrms "model noise"]
-    set vn_transistors [model_fit::figure $transistors(noise) vn_uvrms "transistor noise"]
-    report noise_uvrms $vn
-    report noise_transistors_uvrms $vn_transistors
-    report noise_total_uvrms $vn
-    compare noise $vn $vn_transistors
-
-    set gain [model_fit::figure $model(gain) gain "model gain"]
-    set gain_transistors [model_fit::figure $transistors(gain) gain "transistor gain"]
-    report gain $gain
-    report gain_transistors $gain_transistors
-    compare gain $gain $gain_transistors
+    report noise_total_uvrms [lindex [against noise _uvrms noise vn_uvrms] 0]
+    against gain "" gain gain
 
     # PARAMETERS
     foreach ota {ota1 ota2} {

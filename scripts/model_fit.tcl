@@ -6,17 +6,13 @@ namespace eval model_fit {
     variable sections 7
 }
 
+source [file join [file dirname [info script]] post_common.tcl]
+
 # TABLES AND LOGS
 # A wrdata table: rows of numbers, every row as long as the first.
 proc model_fit::read_table {path {columns 2}} {
-    if {![file exists $path]} {
-        error "missing table $path"
-    }
-    set source [open $path]
-    set text [read $source]
-    close $source
     set rows {}
-    foreach line [split $text \n] {
+    foreach line [split [read_text $path] \n] {
         set line [string trim $line]
         if {$line eq ""} continue
         set row {}
@@ -40,13 +36,6 @@ proc model_fit::read_table {path {columns 2}} {
     return $rows
 }
 
-proc model_fit::write_text {path text} {
-    set sink [open $path w]
-    puts -nonewline $sink $text
-    close $sink
-    return $path
-}
-
 # Runs a deck in its own folder and returns the figures that it echoes.
 # ngspice's exit code misses some failures, so its log is read for errors too.
 proc model_fit::ngspice {deck ngspice root} {
@@ -59,10 +48,7 @@ proc model_fit::ngspice {deck ngspice root} {
     if {$failed} {
         error "[file tail $deck] failed: $message (see $log)"
     }
-    set source [open $log]
-    set text [read $source]
-    close $source
-    foreach line [split $text \n] {
+    foreach line [split [read_text $log] \n] {
         if {[regexp {^\s*Error} $line] || [regexp {failed!} $line]} {
             error "[file tail $deck]: $line (see $log)"
         }
@@ -72,17 +58,12 @@ proc model_fit::ngspice {deck ngspice root} {
 
 # The figures that a deck echoes as "name = number".
 proc model_fit::read_figures {path} {
-    if {![file exists $path]} {
-        error "missing log $path"
-    }
-    set source [open $path]
     set figures [dict create]
-    while {[gets $source line] >= 0} {
+    foreach line [split [read_text $path] \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             dict set figures $name $value
         }
     }
-    close $source
     return $figures
 }
 
@@ -95,14 +76,6 @@ proc model_fit::figure {figures name where} {
         error "$where printed $name = $value"
     }
     return [expr {double($value)}]
-}
-
-# Tcl reads nan and inf as doubles, which no figure may be.
-proc model_fit::finite {value} {
-    if {![string is double -strict $value] || [catch {expr {double($value)}} number]} {
-        return 0
-    }
-    return [expr {$number == $number && abs($number) < 1e300}]
 }
 
 # COMPLEX ARITHMETIC ON {re im}

@@ -29,51 +29,6 @@ source [file join [file dirname [info script]] post_common.tcl]
 set log [post_log $argv]
 set folder [file dirname $log]
 
-# Device totals and their 1/f parts from the vectors of one noise plot.
-# Resistors read PREFIX_rNAME with _thermal and _1overf parts, transistors
-# PREFIX.m.NAME with .1overf, .id and the like.
-proc devices {values prefix} {
-    set totals [dict create]
-    set flicker [dict create]
-    dict for {name value} $values {
-        if {[regexp "^${prefix}_(r\\S*)_(thermal|1overf)\$" $name -> device part]} {
-            if {$part eq "1overf"} {
-                dict set flicker $device $value
-            }
-        } elseif {[regexp "^${prefix}_(r\\S*)\$" $name -> device]} {
-            dict set totals $device $value
-        } elseif {[regexp "^${prefix}\\.(m\\.\\S+\\.msky130_\\w+)\\.(\\w+)\$" $name -> device part]} {
-            if {$part eq "1overf"} {
-                dict set flicker $device $value
-            }
-        } elseif {[regexp "^${prefix}\\.(m\\.\\S+\\.msky130_\\w+)\$" $name -> device]} {
-            dict set totals $device $value
-        }
-    }
-    return [list $totals $flicker]
-}
-
-# Sum of squares of each group
-proc group_power {totals scale} {
-    set power [dict create]
-    foreach {group pattern} $::groups {
-        dict set power $group 0.0
-    }
-    dict for {device value} $totals {
-        foreach {group pattern} $::groups {
-            if {[regexp $pattern $device]} {
-                dict set power $group [expr {[dict get $power $group] + pow($value/$scale, 2)}]
-                break
-            }
-        }
-    }
-    return $power
-}
-
-proc report {name value} {
-    puts [format "%s = %.6g" $name $value]
-}
-
 set log_values [read_values $log]
 set band [read_values [file join $folder noise_band.txt]]
 set white [read_values [file join $folder noise_white.txt]]
@@ -88,9 +43,9 @@ foreach name {vn_network_by_hand_uvrms vn_divider_by_hand_uvrms} {
     }
 }
 
-lassign [devices $band inoise_total] band_totals band_flicker
-lassign [devices $white onoise] white_totals white_flicker
-if {![dict size $band_totals] || ![dict size $white_totals]} {
+set band_devices [noise_devices $band inoise_total]
+set white_devices [noise_devices $white onoise]
+if {![dict size $band_devices] || ![dict size $white_devices]} {
     fail "no device shares in the noise plots"
 }
 
@@ -100,10 +55,10 @@ if {![dict size $band_totals] || ![dict size $white_totals]} {
 # behavioural. A body that is left out of ngspice's list is silent.
 set high_po 0
 set xhigh_po 0
-dict for {device value} $band_totals {
+dict for {device value} $band_devices {
     if {[regexp {^r\.(xchannel\..+)\.rhead$} $device -> instance]} {
         incr high_po
-        if {![dict exists $band_totals r.$instance.rbody]} {
+        if {![dict exists $band_devices r.$instance.rbody total]} {
             fail "$instance has no body noise"
         }
     } elseif {[regexp {^r\.(xchannel\..+)\.rend1$} $device -> instance]} {
@@ -111,7 +66,7 @@ dict for {device value} $band_totals {
         if {![regexp $covered $instance]} {
             fail "$instance is a res_xhigh_po outside the arms that the testbench gives noise"
         }
-        if {[dict exists $band_totals r.$instance.rbody]} {
+        if {[dict exists $band_devices r.$instance.rbody]} {
             fail "$instance makes body noise of its own, which the testbench would count twice"
         }
     }
@@ -120,14 +75,14 @@ if {$high_po + $xhigh_po == 0} {
     fail "no kit poly resistor found in the channel"
 }
 foreach device $::added {
-    if {![dict exists $band_totals $device] || [dict get $band_totals $device] <= 0} {
+    if {![dict exists $band_devices $device total] || [dict get $band_devices $device total] <= 0} {
         fail "$device adds no noise at the input"
     }
 }
 
 # BAND FROM 0.1 TO 10 HZ
 set total [dict get $band inoise_total]
-set power [group_power $band_totals 1.0]
+set power [group_power $groups $band_devices 1.0 {^total$}]
 set sum 0.0
 set resistors 0.0
 dict for {group value} $power {
@@ -159,15 +114,12 @@ foreach group {network divider} {
 # WHITE FLOOR AT 1 KHZ
 set gain [expr {[dict get $white onoise_spectrum]/[dict get $white inoise_spectrum]}]
 set floor [dict get $white inoise_spectrum]
-set power [group_power $white_totals $gain]
+set power [group_power $groups $white_devices $gain {^total$}]
 set resistors 0.0
 foreach group $resistor_groups {
     set resistors [expr {$resistors + [dict get $power $group]}]
 }
-set flicker 0.0
-dict for {device value} $white_flicker {
-    set flicker [expr {$flicker + pow($value/$gain, 2)}]
-}
+set flicker [tcl::mathop::+ {*}[dict values [group_power $groups $white_devices $gain {^1overf$}]]]
 foreach group {transistors ota_resistors bias_resistors network divider} {
     report white_${group}_nv [expr {sqrt([dict get $power $group])*1e9}]
 }

@@ -23,16 +23,6 @@ proc fail {message} {
     exit 1
 }
 
-proc read_text {path} {
-    if {![file exists $path] || [file size $path] == 0} {
-        error "missing or empty file $path"
-    }
-    set source [open $path]
-    set text [read $source]
-    close $source
-    return $text
-}
-
 proc simulate {deck} {
     return [model_fit::ngspice $deck $::ngspice $::root]
 }
@@ -45,19 +35,12 @@ set model_run [file join $work model]
 set command [list signoff sim signoff/tamgauge.toml model --corner $corner --out $model_run]
 puts "== model: $command"
 set status [catch {exec {*}$command 2>@1} text]
-model_fit::write_text [file join $work model.log] $text\n
+write_text [file join $work model.log] $text\n
 puts $text
 if {$status} {
     fail "the model testbench failed (see [file join $work model.log])"
 }
-set netlist "not stated"
-if {[regexp {Schematic of ([^;]*);} $text -> schematic]} {
-    set drawn {}
-    foreach cell {tamgauge_bias tamgauge_ota tamgauge_gain_network tamgauge_midrail} {
-        if {[string first $cell $schematic] < 0} { lappend drawn $cell }
-    }
-    set netlist "[join $drawn {, }] extracted, $schematic schematic"
-}
+set netlist [netlist_text $text]
 set fitted [file join $model_run spec model $corner]
 if {[catch {
     foreach name {header.spice channel_model_1.spice tamgauge_channel.osdi command.log} {
@@ -93,7 +76,7 @@ proc deck {title lines control} {
 set points [expr {int(round(($high - $low)*$length)) + 1}]
 file mkdir [file join $work noise]
 set noise_deck [file join $work noise noise.sp]
-model_fit::write_text $noise_deck [deck "tamgauge noise record: input noise of the fitted model from $low to $high Hz" \
+write_text $noise_deck [deck "tamgauge noise record: input noise of the fitted model from $low to $high Hz" \
     [list "vsig inp bridge_p dc 0 ac 1"] \
     [list "noise v(out) vsig lin $points $low $high" \
         "setplot noise1" \
@@ -136,7 +119,7 @@ for {set n 0} {$n < $count} {incr n} {
     append source [format "\n+ %.6f %.6e" [expr {$settle + $n*$step}] [lindex $record $n]]
 }
 append source ")\n"
-model_fit::write_text [file join $work tran record.spice] $source
+write_text [file join $work tran record.spice] $source
 set source_uvrms [expr {[noise_record::rms $record]*1e6}]
 
 # TRANSIENT
@@ -144,7 +127,7 @@ set source_uvrms [expr {[noise_record::rms $record]*1e6}]
 # model's microsecond poles and leave about 0.05 uVrms in a silent record.
 set stop [expr {$settle + ($count - 1)*$step}]
 set tran_deck [file join $work tran tran.sp]
-model_fit::write_text $tran_deck [deck "tamgauge noise record: the fitted model driven by the input noise record" \
+write_text $tran_deck [deck "tamgauge noise record: the fitted model driven by the input noise record" \
     [list ".option method=gear" ".include [file join $work tran record.spice]"] \
     [list "save v(out)" \
         "tran $step $stop $settle $step" \
@@ -181,7 +164,7 @@ set data ""
 foreach time $times value $output {
     append data [format "%.4f %.5f\n" [expr {$time - $settle}] [expr {($value - $mean)/$gain*1e6}]]
 }
-model_fit::write_text [file join $work plot.dat] $data
+write_text [file join $work plot.dat] $data
 set script [join [list \
     "set terminal png size 640,400 font ',10'" \
     "set output '[file join $root $plot]'" \
@@ -192,7 +175,7 @@ set script [join [list \
     "set key off" \
     "set title 'Model noise record, input-referred, tt (estimate from .noise)'" \
     "plot '[file join $work plot.dat]' using 1:2 with lines linewidth 0.6 linecolor rgb '#1f4e79'"] \n]
-model_fit::write_text [file join $work plot.gp] $script\n
+write_text [file join $work plot.gp] $script\n
 if {[catch {exec gnuplot [file join $work plot.gp] 2>@1} message]} {
     fail "gnuplot failed: $message"
 }
@@ -278,5 +261,5 @@ $netlist.
    Input-referred noise record of the model at $corner, from ``make noise-record``
    (an estimate from the model's .noise, seed $seed).
 "
-model_fit::write_text $document $text
+write_text $document $text
 puts "wrote $document and $plot ([file size $plot] bytes)"

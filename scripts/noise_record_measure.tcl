@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] model_fit.tcl]
 
 # NUMBERS
 proc noise_record::number {value where} {
-    if {![model_fit::finite $value]} {
+    if {![finite $value]} {
         error "$where: not a finite number: $value"
     }
     return [expr {double($value)}]

@@ -29,7 +29,7 @@ proc fails {script} {
 }
 
 proc write_file {name text} {
-    return [model_fit::write_text [file join $::work $name] $text]
+    return [write_text [file join $::work $name] $text]
 }
 
 # Frequencies from 0.1 Hz to 100 MHz at 20 a decade, as the decks sweep

@@ -31,7 +31,7 @@ proc refused {name pattern script} {
 }
 
 proc write_file {name text} {
-    return [model_fit::write_text [file join $::work $name] $text]
+    return [write_text [file join $::work $name] $text]
 }
 
 # RMS

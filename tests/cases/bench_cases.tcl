@@ -61,7 +61,7 @@ case noise_every_resistor noise {} {
     {vn_uvrms 0.189 0.198} {vn_transistors_uvrms 0 0.001}
     {vn_no_resistors_uvrms 0 0.001}
     {white_network_nv 55.5 58.5} {white_ota_resistors_nv 22.7 23.7}
-    {vn_white_nv 61 64} {high_po_resistors 6 6} {xhigh_po_resistors 3 3}
+    {white_floor_input_nv 61 64} {high_po_resistors 6 6} {xhigh_po_resistors 3 3}
 }
 # Each stand-in well string (1 MOhm, 128.7 nV/rtHz) enters its OTA's input
 # at 0.01 by default, which the figures above carry as 1.8 nV/rtHz. At 0.1
@@ -81,6 +81,18 @@ case noise_network_doubled noise {network_scale 2} {
 }
 case noise_ota_resistor_doubled noise {ota_resistor 32.255k} {
     {vn_ota_resistors_uvrms 0.1013 0.1053} {vn_network_uvrms 0.174 0.184}
+}
+# Out - vmid over the whole band: the channel's 61.6 nV/rtHz without the
+# divider, times 50 over the noise bandwidth of its 6 kHz pole, is 0.299
+# mVrms. The divider's 193 nV/rtHz cancels within that bandwidth and stands
+# alone above it, up to the buffer's closed-loop pole at 1 MHz, 0.241 mVrms.
+# Together 0.384 mVrms. Half the OTAs' transconductance halves the channel's
+# bandwidth and leaves its floor, so the channel's part falls to 0.211.
+case noise_output_whole_band noise {} {
+    {output_noise_out_vmid_mvrms 0.373 0.395} {white_floor_input_nv 61 64}
+}
+case noise_output_half_bandwidth noise {ota_transconductance 0.5m} {
+    {output_noise_out_vmid_mvrms 0.311 0.331} {white_floor_input_nv 61 64}
 }
 # A silent body, a res_xhigh_po body that makes noise of its own (it would be
 # counted twice), an open arm and a run without its device plots must fail.
