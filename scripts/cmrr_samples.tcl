@@ -5,10 +5,7 @@ set figures {cmrr_db cmrr_out_db common_gain common_gain_out ratio_error_pct rat
     ota1_term ota2_term term_residual}
 set terms {ratio_term vmid_term ota1_term ota2_term}
 
-proc fail {message} {
-    puts stderr "cmrr_samples: $message"
-    exit 1
-}
+set script_name cmrr_samples
 
 source [file join [file dirname [info script]] post_common.tcl]
 

@@ -9,10 +9,7 @@ cd $root
 source scripts/model_fit.tcl
 set corners {tt ss_cold ss_hot ff_hot ff_hot_low_supply}
 
-proc fail {message} {
-    puts stderr "datasheet: $message"
-    exit 1
-}
+set script_name datasheet
 
 # ROWS AND LIMITS
 # The [[spec]] blocks of a configuration and of the files it includes

@@ -20,10 +20,7 @@ set groups {
     bias {.}
 }
 
-proc fail {message} {
-    puts stderr "load-noise: $message"
-    exit 1
-}
+set script_name load-noise
 
 # OTA1 AS A FOLLOWER
 # The schematic OTA at tt, fed by the bias block, its output into 10 pF.

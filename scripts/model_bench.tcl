@@ -2,12 +2,12 @@
 # Usage (from signoff, in the project's root): tclsh scripts/model_bench.tcl
 
 set root [pwd]
+set script_name model
 source [file join $root scripts model_fit.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
-        puts stderr "model: $name is not set"
-        exit 1
+        fail "$name is not set"
     }
 }
 set header $::env(SIGNOFF_HEADER)
@@ -146,8 +146,7 @@ if {[catch {
         set model($bench) [simulate model_$bench $template $osdi]
     }
 } message]} {
-    puts stderr "model: $message"
-    exit 1
+    fail $message
 }
 
 # FIGURES
@@ -182,6 +181,5 @@ if {[catch {
     report mid_ratio $mid_ratio
     report r_mid_kohm [expr {$r_mid/1e3}]
 } message]} {
-    puts stderr "model: $message"
-    exit 1
+    fail $message
 }

@@ -20,10 +20,7 @@ set added {rnoise_r1 rnoise_r2 rnoise_r3 rnoise_r4 rnoise_upper rnoise_lower rno
 # filter's string alone.
 set covered {^xchannel\.(xnet|xmid|xota[12])\.}
 
-proc fail {message} {
-    puts stderr "noise_groups: $message"
-    exit 1
-}
+set script_name noise_groups
 
 source [file join [file dirname [info script]] post_common.tcl]
 set log [post_log $argv]

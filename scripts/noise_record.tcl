@@ -18,10 +18,7 @@ set work [file join $root build noise_record]
 set document doc/noise_record.rst
 set plot doc/plot_noise_record.png
 
-proc fail {message} {
-    puts stderr "noise-record: $message"
-    exit 1
-}
+set script_name noise-record
 
 proc simulate {deck} {
     return [model_fit::ngspice $deck $::ngspice $::root]

@@ -1,5 +1,12 @@
-# Procedures shared by the scripts. A script that calls post_log or
-# read_values defines its own fail.
+# Procedures shared by the scripts.
+
+# A script that defines no fail of its own names itself in script_name.
+if {[info commands fail] eq ""} {
+    proc fail {message} {
+        puts stderr "$::script_name: $message"
+        exit 1
+    }
+}
 
 # FILES
 proc read_text {path} {
