@@ -120,11 +120,10 @@ proc cmrange_section {} {
     set table {}
     foreach corner $::five {
         set line [list $corner]
-        foreach excitation {0.9 1.0 1.1} {
-            lappend line [value_of $values channel "$corner bridge_excitation=$excitation"]
-        }
-        foreach excitation {0.9 1.0 1.1} {
-            lappend line [value_of $values gain_error "$corner bridge_excitation=$excitation"]
+        foreach row {channel gain_error} {
+            foreach excitation {0.9 1.0 1.1} {
+                lappend line [value_of $values $row "$corner bridge_excitation=$excitation"]
+            }
         }
         lappend table $line
     }

@@ -145,12 +145,8 @@ if {[catch {
         set template [write_text [file join $run model_$bench.template] $text]
         set model($bench) [simulate model_$bench $template $osdi]
     }
-} message]} {
-    fail $message
-}
 
-# FIGURES
-if {[catch {
+    # FIGURES
     set bw_transistors [lindex [against bw _khz ac bw_khz] 1]
 
     # OTA2's gain-bandwidth over its noise gain, which the network moves off

@@ -313,27 +313,30 @@ proc model_fit::network {frequency matrix} {
             [expr {([lindex $y($from,$to) 1] + [lindex $y($to,$from) 1])/2}]]
     }
 
-    # Resistors from the conductance across each arm
+    # BODIES
+    # vmid and out see one arm's body each, fb1 and fb2 two. The drawn
+    # network's wiring capacitance on fb1 and fb2 goes to vss as well, so it
+    # is read as part of R2's and R3's bodies, which moves it along arms of
+    # 1 MOhm only.
     set values [dict create]
+    foreach {name port} {c1 vmid c4 out} {
+        dict set values $name [expr {-2*[lindex $y($port,vss) 1]/$omega}]
+    }
+    dict set values c2 [expr {-2*[lindex $y(fb1,vss) 1]/$omega - [dict get $values c1]}]
+    dict set values c3 [expr {-2*[lindex $y(fb2,vss) 1]/$omega - [dict get $values c4]}]
+
+    # Resistors from the conductance across each arm. A distributed body
+    # lowers that conductance by 7 (w R C)^2/360 of its DC value, 0.2 % for
+    # R4's 48 us at 1 kHz, so each arm is corrected by its own body's RC.
     set arms {1 vmid fb1 c_across1 2 fb1 v1 cf 3 v1 fb2 c_across3 4 fb2 out c_across4}
     foreach {arm from to -} $arms {
         set conductance [expr {-[lindex $y($from,$to) 0]}]
         if {$conductance <= 0} {
             error "network: arm $arm conducts no current across"
         }
-        dict set values r$arm [expr {1.0/$conductance}]
+        set phase [expr {$omega*[dict get $values c$arm]/$conductance}]
+        dict set values r$arm [expr {(1 - 7*$phase*$phase/360)/$conductance}]
     }
-
-    # BODIES
-    # vmid and out see one arm's body each, fb1 and fb2 two. The drawn
-    # network's wiring capacitance on fb1 and fb2 goes to vss as well, so it
-    # is read as part of R2's and R3's bodies, which moves it along arms of
-    # 1 MOhm only.
-    foreach {name port} {c1 vmid c4 out} {
-        dict set values $name [expr {-2*[lindex $y($port,vss) 1]/$omega}]
-    }
-    dict set values c2 [expr {-2*[lindex $y(fb1,vss) 1]/$omega - [dict get $values c1]}]
-    dict set values c3 [expr {-2*[lindex $y(fb2,vss) 1]/$omega - [dict get $values c4]}]
 
     # CAPACITORS ACROSS THE ARMS
     # Each is its arm's body share of the admittance across, less what was

@@ -241,6 +241,14 @@ set expected [expr {[dict get $values c2] + 2*$wire}]
 check "network wire load in R2's body" [near [dict get $fit c2] $expected 0.005] "read [dict get $fit c2]"
 check "network wire load off fb1" [near [dict get $fit c_fb1] [dict get $values c_fb1] 0.005] "read [dict get $fit c_fb1]"
 
+# A body RC near 50 us lowers each long arm's conductance at 1 kHz by 0.2 %,
+# which the fit takes back: R1 of 49 sections and R4 of 1 pF read within 0.02 %.
+set slow [dict replace $values c4 1.0e-12]
+set fit [model_fit::network 1e3 [network_matrix $slow 0.0 49]]
+foreach name {r1 r4} {
+    check "network $name with a slow body" [near [dict get $fit $name] [dict get $slow $name] 0.0002] "read [dict get $fit $name]"
+}
+
 # No capacitor across R1 as the kit's string of 49 units reads as none, and
 # one of -5 % of the body fails
 set status [catch {model_fit::network 1e3 [network_matrix [dict replace $values c_across1 0.0] 0.0 49]} fit]
