@@ -143,6 +143,14 @@ e runs from -0.18 to +0.20 % and its term reaches 2.0e-3 at most, so the
 OTAs' terms set every worst sample (OTA1's 6.1e-3 in sample 8 at
 ff_hot_low_supply).
 
+The slower R4 lengthens the sampling tail. acquisition_time reads 137.9 us at
+tt and 183.0 us at worst (ss_cold), against 135.1 us before and a limit of
+200 us (sampling testbench). input_noise is unchanged (1.411 uVrms at tt,
+1.534 at ss_hot). The model testbench read R4 0.2 % high, because at 1 kHz a
+48 us body lowers an arm's conductance by 7 (w R C)^2/360, and model_gain
+reached 0.45 % at ss_hot against 0.5 %. scripts/model_fit.tcl now takes that
+share out of each arm, and model_gain is 0.065 % at worst.
+
 The network grows from 122,956 to 209,150 um2, because the output array
 takes the feedback array's height and pitch. ``signoff run
 signoff/tamgauge_gain_network.toml`` ends SIGNOFF PASS (DRC, LVS,
