@@ -50,12 +50,7 @@ proc noise_record::refer {value gain} {
 
 # Signed difference of the record's figure from the .noise figure, in %
 proc noise_record::difference_pct {value reference} {
-    set value [number $value "record figure"]
-    set reference [number $reference "reference figure"]
-    if {$reference <= 0} {
-        error "reference figure $reference is not positive"
-    }
-    return [expr {100.0*($value/$reference - 1)}]
+    return [model_fit::error_pct [number $value "record figure"] [number $reference "reference figure"]]
 }
 
 proc noise_record::check {value reference limit_pct} {
