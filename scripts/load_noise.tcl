@@ -5,7 +5,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root scripts model_fit.tcl]
-set ngspice [expr {[info exists ::env(NGSPICE)] ? $::env(NGSPICE) : "ngspice"}]
 set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 set work [file join $root build load_noise]
 set document doc/ota.rst
@@ -88,7 +87,7 @@ foreach {case shorted} {degenerated 0 undegenerated 1} {
     file mkdir $folder
     write_text [file join $folder .spiceinit] "set ng_nomodcheck\nset ngbehavior=hsa\n"
     set path [write_text [file join $folder run.sp] [deck $shorted]]
-    if {[catch {model_fit::ngspice $path $ngspice $root} figures]} {
+    if {[catch {model_fit::ngspice $path} figures]} {
         fail $figures
     }
     lassign [split_groups [read_values [file join $folder at_1hz.txt]]] density_1hz flicker_1hz

@@ -14,7 +14,6 @@ set header $::env(SIGNOFF_HEADER)
 set netlist $::env(SIGNOFF_NETLIST)
 set run $::env(SIGNOFF_DIR)
 set openvaf [expr {[info exists ::env(OPENVAF)] ? $::env(OPENVAF) : "openvaf"}]
-set ngspice [expr {[info exists ::env(NGSPICE)] ? $::env(NGSPICE) : "ngspice"}]
 
 # DECKS
 # A deck is the title line of its file, the corner's header and cells, then
@@ -32,7 +31,7 @@ proc write_deck {name path {lines {}}} {
 # Each run takes the kit's compatibility mode from the init folder that
 # signoff names in SPICE_USERINIT_DIR.
 proc simulate {name path {lines {}}} {
-    return [model_fit::ngspice [write_deck $name $path $lines] $::ngspice $::root]
+    return [model_fit::ngspice [write_deck $name $path $lines]]
 }
 
 proc table {name {columns 2}} {

@@ -36,9 +36,12 @@ proc model_fit::read_table {path {columns 2}} {
     return $rows
 }
 
-# Runs a deck in its own folder and returns the figures that it echoes.
-# ngspice's exit code misses some failures, so its log is read for errors too.
-proc model_fit::ngspice {deck ngspice root} {
+# Runs a deck in its own folder with $NGSPICE or ngspice, and returns the
+# figures that it echoes. ngspice's exit code misses some failures, so its log
+# is read for errors too.
+proc model_fit::ngspice {deck} {
+    set root [pwd]
+    set ngspice [expr {[info exists ::env(NGSPICE)] ? $::env(NGSPICE) : "ngspice"}]
     set log [file rootname $deck].log
     set failed [catch {
         cd [file dirname $deck]

@@ -4,7 +4,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root scripts noise_record_measure.tcl]
-set ngspice [expr {[info exists ::env(NGSPICE)] ? $::env(NGSPICE) : "ngspice"}]
 
 set corner tt
 set seed 11
@@ -19,10 +18,6 @@ set document doc/noise_record.rst
 set plot doc/plot_noise_record.png
 
 set script_name noise-record
-
-proc simulate {deck} {
-    return [model_fit::ngspice $deck $::ngspice $::root]
-}
 
 file delete -force $work
 file mkdir $work
@@ -82,7 +77,7 @@ write_text $noise_deck [deck "tamgauge noise record: input noise of the fitted m
         "let inoise_uvrms = inoise_total*1e6" \
         "echo \"inoise_uvrms = \$&inoise_uvrms\""]]
 if {[catch {
-    set figures [simulate $noise_deck]
+    set figures [model_fit::ngspice $noise_deck]
     set noise_uvrms [noise_record::number [model_fit::figure $figures inoise_uvrms ".noise"] inoise_uvrms]
     set rows [model_fit::read_table [file join $work noise density.dat] 2]
     set frequencies [noise_record::column $rows 0]
@@ -131,7 +126,7 @@ write_text $tran_deck [deck "tamgauge noise record: the fitted model driven by t
         "linearize v(out)" \
         "wrdata output.dat v(out)"]]
 if {[catch {
-    simulate $tran_deck
+    model_fit::ngspice $tran_deck
     set rows [model_fit::read_table [file join $work tran output.dat] 2]
     if {[llength $rows] < $count} {
         error "the transient gave [llength $rows] samples, $count expected"

@@ -153,7 +153,7 @@ proc read_spec_values {path} {
 # The netlists that signoff sim names in its output, extracted and schematic
 proc netlist_text {text} {
     if {![regexp {Schematic of ([^;]*);} $text -> schematic]} {
-        return "not stated"
+        return [expr {[regexp {(Configured|Extracted) netlists;} $text] ? "the four blocks extracted" : "not stated"}]
     }
     set drawn {}
     foreach cell {tamgauge_bias tamgauge_ota tamgauge_gain_network tamgauge_midrail} {
