@@ -6,17 +6,13 @@ namespace eval model_fit {
     variable sections 7
 }
 
+source [file join [file dirname [info script]] post_common.tcl]
+
 # TABLES AND LOGS
 # A wrdata table: rows of numbers, every row as long as the first.
 proc model_fit::read_table {path {columns 2}} {
-    if {![file exists $path]} {
-        error "missing table $path"
-    }
-    set source [open $path]
-    set text [read $source]
-    close $source
     set rows {}
-    foreach line [split $text \n] {
+    foreach line [split [read_text $path] \n] {
         set line [string trim $line]
         if {$line eq ""} continue
         set row {}
@@ -40,16 +36,12 @@ proc model_fit::read_table {path {columns 2}} {
     return $rows
 }
 
-proc model_fit::write_text {path text} {
-    set sink [open $path w]
-    puts -nonewline $sink $text
-    close $sink
-    return $path
-}
-
-# Runs a deck in its own folder and returns the figures that it echoes.
-# ngspice's exit code misses some failures, so its log is read for errors too.
-proc model_fit::ngspice {deck ngspice root} {
+# Runs a deck in its own folder with $NGSPICE or ngspice, and returns the
+# figures that it echoes. ngspice's exit code misses some failures, so its log
+# is read for errors too.
+proc model_fit::ngspice {deck} {
+    set root [pwd]
+    set ngspice [expr {[info exists ::env(NGSPICE)] ? $::env(NGSPICE) : "ngspice"}]
     set log [file rootname $deck].log
     set failed [catch {
         cd [file dirname $deck]
@@ -59,10 +51,7 @@ proc model_fit::ngspice {deck ngspice root} {
     if {$failed} {
         error "[file tail $deck] failed: $message (see $log)"
     }
-    set source [open $log]
-    set text [read $source]
-    close $source
-    foreach line [split $text \n] {
+    foreach line [split [read_text $log] \n] {
         if {[regexp {^\s*Error} $line] || [regexp {failed!} $line]} {
             error "[file tail $deck]: $line (see $log)"
         }
@@ -72,17 +61,12 @@ proc model_fit::ngspice {deck ngspice root} {
 
 # The figures that a deck echoes as "name = number".
 proc model_fit::read_figures {path} {
-    if {![file exists $path]} {
-        error "missing log $path"
-    }
-    set source [open $path]
     set figures [dict create]
-    while {[gets $source line] >= 0} {
+    foreach line [split [read_text $path] \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             dict set figures $name $value
         }
     }
-    close $source
     return $figures
 }
 
@@ -95,14 +79,6 @@ proc model_fit::figure {figures name where} {
         error "$where printed $name = $value"
     }
     return [expr {double($value)}]
-}
-
-# Tcl reads nan and inf as doubles, which no figure may be.
-proc model_fit::finite {value} {
-    if {![string is double -strict $value] || [catch {expr {double($value)}} number]} {
-        return 0
-    }
-    return [expr {$number == $number && abs($number) < 1e300}]
 }
 
 # COMPLEX ARITHMETIC ON {re im}
@@ -340,27 +316,30 @@ proc model_fit::network {frequency matrix} {
             [expr {([lindex $y($from,$to) 1] + [lindex $y($to,$from) 1])/2}]]
     }
 
-    # Resistors from the conductance across each arm
+    # BODIES
+    # vmid and out see one arm's body each, fb1 and fb2 two. The drawn
+    # network's wiring capacitance on fb1 and fb2 goes to vss as well, so it
+    # is read as part of R2's and R3's bodies, which moves it along arms of
+    # 1 MOhm only.
     set values [dict create]
+    foreach {name port} {c1 vmid c4 out} {
+        dict set values $name [expr {-2*[lindex $y($port,vss) 1]/$omega}]
+    }
+    dict set values c2 [expr {-2*[lindex $y(fb1,vss) 1]/$omega - [dict get $values c1]}]
+    dict set values c3 [expr {-2*[lindex $y(fb2,vss) 1]/$omega - [dict get $values c4]}]
+
+    # Resistors from the conductance across each arm. A distributed body
+    # lowers that conductance by 7 (w R C)^2/360 of its DC value, 0.2 % for
+    # R4's 48 us at 1 kHz, so each arm is corrected by its own body's RC.
     set arms {1 vmid fb1 c_across1 2 fb1 v1 cf 3 v1 fb2 c_across3 4 fb2 out c_across4}
     foreach {arm from to -} $arms {
         set conductance [expr {-[lindex $y($from,$to) 0]}]
         if {$conductance <= 0} {
             error "network: arm $arm conducts no current across"
         }
-        dict set values r$arm [expr {1.0/$conductance}]
+        set phase [expr {$omega*[dict get $values c$arm]/$conductance}]
+        dict set values r$arm [expr {(1 - 7*$phase*$phase/360)/$conductance}]
     }
-
-    # BODIES
-    # vmid and out see one arm's body each, fb1 and fb2 two. The drawn
-    # network's wiring capacitance on fb1 and fb2 goes to vss as well, so it
-    # is read as part of R2's and R3's bodies, which moves it along arms of
-    # 1 MOhm only.
-    foreach {name port} {c1 vmid c4 out} {
-        dict set values $name [expr {-2*[lindex $y($port,vss) 1]/$omega}]
-    }
-    dict set values c2 [expr {-2*[lindex $y(fb1,vss) 1]/$omega - [dict get $values c1]}]
-    dict set values c3 [expr {-2*[lindex $y(fb2,vss) 1]/$omega - [dict get $values c4]}]
 
     # CAPACITORS ACROSS THE ARMS
     # Each is its arm's body share of the admittance across, less what was
