@@ -2,7 +2,7 @@ tamgauge ac_curve: differential gain into 10 pF, written out as a curve
 .include benches/bridge.spice
 .include spice/tamgauge_channel.spice
 
-xchannel vdd 0 inp inn out vmid tamgauge_channel
+xchannel vdd 0 inp inn out vmid 0 tamgauge_channel
 .include benches/nodeset.spice
 vsig inp bridge_p dc 0 ac 1
 

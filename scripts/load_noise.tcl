@@ -34,10 +34,10 @@ proc deck {shorted} {
     }
     append text {
 vsupply vdd 0 dc {vdd}
-xbias vdd 0 ibias_ota1 ibias_ota2 ibias_mid tamgauge_bias
-xmid vdd 0 ibias_mid vmid vmid tamgauge_midrail
+xbias vdd 0 ibias_ota1 ibias_ota2 ibias_mid 0 pd_b tamgauge_bias
+xmid vdd 0 ibias_mid vmid vmid 0 tamgauge_midrail
 vin in 0 dc 0.5 ac 1
-xota vdd 0 in out out ibias_ota1 tamgauge_ota
+xota vdd 0 in out out ibias_ota1 0 pd_b tamgauge_ota
 cload out 0 10p
 }
     if {$shorted} {

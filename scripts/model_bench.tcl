@@ -105,7 +105,7 @@ if {[catch {
     }
     lappend parameters mid_ratio $mid_ratio r_mid $r_mid white_mid $white_mid
     set sink [open [file join $run channel_model_1.spice] w]
-    puts $sink ".subckt tamgauge_channel vdd vss inp inn out vmid"
+    puts $sink ".subckt tamgauge_channel vdd vss inp inn out vmid pd"
     puts $sink "nmodel vdd vss inp inn out vmid tamgauge_channel_card"
     puts $sink ".ends tamgauge_channel"
     puts -nonewline $sink ".model tamgauge_channel_card tamgauge_channel_model"

@@ -54,7 +54,7 @@ proc deck {title lines control} {
     append text ".include [file join $::root benches bridge.spice]\n"
     append text ".include [file join $::fitted channel_model_1.spice]\n"
     append text ".param bridge_noisy=0\n\n"
-    append text "xchannel vdd 0 inp inn out vmid tamgauge_channel\n"
+    append text "xchannel vdd 0 inp inn out vmid 0 tamgauge_channel\n"
     append text [join $lines \n]\n\n
     append text ".control\nset num_threads=1\n"
     append text "pre_osdi [file join $::fitted tamgauge_channel.osdi]\n"
