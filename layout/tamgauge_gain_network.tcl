@@ -3,10 +3,10 @@ set feedback_gen sky130_fd_pr__res_xhigh_po_0p69
 set feedback_w 0.69
 set feedback_l 317.0
 set feedback_pitch 2.0
-set output_gen sky130_fd_pr__res_xhigh_po_0p69
-set output_w 0.69
-set output_l 317.0
-set output_pitch 2.0
+set output_gen sky130_fd_pr__res_xhigh_po_0p35
+set output_w 0.35
+set output_l 135.6
+set output_pitch 1.6
 set head_offset 1.0       ;# head contact beyond the body's end
 set head_clearance 2.3    ;# head to the first track
 set array_margin 2.5      ;# ring to the dummy at each end

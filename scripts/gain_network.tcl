@@ -3,17 +3,16 @@
 # resistor arrays, each built from its own res_xhigh_po unit.
 
 # UNITS
-# Every arm uses the same 1 MOhm unit, so that R3/R4 matches R2/R1 by area.
-# R4's body RC rises to about 48 us, inside OTA2's loop, which keeps its
-# margin with the channel's 10 pF on out.
+# R1 and R2 share a 1 MOhm unit. R3 and R4 share a 1 MOhm unit on the narrowest
+# drawable width, because R4's body capacitance sits inside OTA2's loop.
 set feedback_width 0.69
 set feedback_length 317.0
 set feedback_ohms "1 MOhm"
-set output_width 0.69
-set output_length 317.0
+set output_width 0.35
+set output_length 135.6
 set output_ohms "1 MOhm"
 set feedback_device sky130_fd_pr__res_xhigh_po_0p69
-set output_device sky130_fd_pr__res_xhigh_po_0p69
+set output_device sky130_fd_pr__res_xhigh_po_0p35
 
 # CAPACITORS
 # C3 is a copy of Cf and C4 has 1/49 of its area, so that Z3 = Z2 and
@@ -148,7 +147,7 @@ puts $out ""
 puts $out "* R1 and R2 use a $feedback_ohms unit (w = $feedback_width um, l = $feedback_length um), R3 and R4 a"
 puts $out "* $output_ohms unit (w = $output_width um, l = $output_length um). A high R1 keeps the buffer's output"
 puts $out "* resistance out of the common-mode gain. Z2 = Z3 (R2 = R3, C3 = Cf) cancels the currents that"
-puts $out "* the OTAs' wells inject into fb1 and fb2. R3 and R4 share R1's unit for the ratio's matching."
+puts $out "* the OTAs' wells inject into fb1 and fb2. R4's body RC stays near 12 us for OTA2's margin."
 puts $out ""
 puts $out "* R1, vmid to fb1"
 write_units $out $r1 $feedback_device $feedback_width $feedback_length "unit of R1, 49 in series"

@@ -16,7 +16,7 @@ mismatch samples, with the four blocks extracted, unless stated.
   the feedback arms. The narrow unit was chosen to hold R4's body RC near
   12 us inside OTA2's loop. For a given R4 the body RC grows with the
   width squared and the sigma falls only with the width.
-- Change: R3 and R4 use R1's unit (res_xhigh_po_0p69, 0.69 by 317 um), so
+- Change tried: R3 and R4 use R1's unit (res_xhigh_po_0p69, 0.69 by 317 um), so
   the four arms are the same 49 units of one device
   (scripts/gain_network.tcl, and the output array's unit and pitch in
   layout/tamgauge_gain_network.tcl). R4's body RC rises to about 48 us. The
@@ -159,6 +159,15 @@ network_loop at five corners, fault network_unit_arm caught).
 Verdict
 -------
 
-Kept. e's sigma is 0.102 %, and every supply-rejection row and every phase
-margin holds at the five corners. The CMRR stretch row still misses at
-ff_hot and ff_hot_low_supply, where the OTAs' common-mode errors lead.
+Not kept. e's sigma reaches 0.102 %, and every supply-rejection row and
+every phase margin holds at the five corners, but the slower R4 costs the
+settling tails that the power-down mode needs. On the channel with the
+power-down switches (four blocks extracted, ss_cold), wake_up_time reads
+306.0 us in case (a) and 300.9 us in case (c) against 243.8 and 220.8 us on
+the narrow unit, over the limit of 300 us, and acquisition_time 184.3 us
+against 133.8 us (``signoff sim signoff/tamgauge.toml wake_up --corner
+ss_cold`` and the same for sampling, each run on both networks). The network
+keeps the narrow unit for R3 and R4, and e's sigma stays near 0.13 %. The
+correction of scripts/model_fit.tcl for the distributed body stays, since it
+holds for the narrow unit too. A lower network impedance, which the gain
+mode revisits, is the way left to a smaller e without a slower R4.
