@@ -23,8 +23,8 @@ mismatch samples, with the four blocks extracted, unless stated.
   capacitors and the drawn order are unchanged. Since R3's body now equals
   R2's, Z3 follows Z2 above DC as well, which helps the supply rejection.
 
-Results
--------
+Results with R1's unit for every arm
+------------------------------------
 
 e over the 30 samples has a sigma of 0.102 % at every corner, against the
 0.12 % aimed at.
