@@ -18,9 +18,11 @@ vprobe_out probe_out 0 dc 0
 * unbiased: its supply current and its labelled tap give the two halves. The
 * cell's vmid pins sit at its supply, so that the output devices' leakage
 * (7 % of the divider's current at ff_hot with vmid at 0 V) stays out of it.
+* It runs from vdd, because at 1 V its divider switch, a regular pfet with
+* its gate at vss, nearly turns off at ss_cold.
 xmid_probe probe_supply 0 0 probe_buffer probe_buffer 0 tamgauge_midrail
-vprobe_supply probe_supply 0 dc 1
-vprobe_buffer probe_buffer 0 dc 1
+vprobe_supply probe_supply 0 dc {vdd}
+vprobe_buffer probe_buffer 0 dc {vdd}
 
 * The OTAs' well strings are read in the circuit, from the drop that a
 * current drawn out of each well adds. Only junction leakage flows there.
@@ -61,7 +63,7 @@ op
 let r2 = 0.1/abs(i(vprobe_fb1))
 let r3 = 0.1/abs(i(vprobe_fb2))
 let divider_current = abs(i(vprobe_supply))
-let upper = (1 - v(xmid_probe.tap))/divider_current
+let upper = (v(probe_supply) - v(xmid_probe.tap))/divider_current
 let lower = v(xmid_probe.tap)/divider_current
 set r2 = "$&r2"
 set r3 = "$&r3"

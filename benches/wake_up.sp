@@ -22,7 +22,7 @@ set num_threads=1
 * of a mV on the settling tail, so the run uses Gear.
 option method=gear
 save v(out) v(vmid) v(inp) v(inn)
-tran 0.2u 5.2m 0 0.5u
+tran 0.2u 5.2m 0 1u
 let end_time = time[length(time) - 1]
 if end_time < 5.199m
   echo "wake_up: the transient stopped at $&end_time s"
@@ -92,5 +92,22 @@ foreach case a b c
   let index = index + 1
 end
 echo "wake_up_us = $&wake_up"
+
+* Where out and vmid have drifted by the end of case (c)'s 2 ms of pd
+foreach name drift_out drift_vmid
+  let $name = 1e99
+end
+meas tran drift_out find v(out) at=4.499m
+meas tran drift_vmid find v(vmid) at=4.499m
+if (drift_out = 1e99) | (drift_vmid = 1e99)
+  echo "wake_up: out and vmid were not read in pd"
+  quit 1
+end
+let drift_out_mv = drift_out*1e3
+let drift_vmid_mv = drift_vmid*1e3
+let drift_difference_mv = (drift_out - drift_vmid)*1e3
+echo "out_in_pd_mv = $&drift_out_mv"
+echo "vmid_in_pd_mv = $&drift_vmid_mv"
+echo "difference_in_pd_mv = $&drift_difference_mv"
 .endc
 .end

@@ -4,12 +4,13 @@ Design review
 The plan was reviewed before design work against the requirements alone, and
 its changes after the first circuit were reviewed again (DR9 to DR12). The
 built channel was reviewed as a user of the IP meets it (DR13 to DR18), and
-the plan of its repairs once more (DR19 to DR21). Each
+the plan of its repairs once more (DR19 to DR21). The repaired channel and
+the plan of its power-down mode were reviewed last (DR22 to DR28). Each
 finding below was shown with a failing case, and the plan was fixed before the
 circuits were written or changed. The last column says what covers the finding
 now. Figures are from ``signoff run signoff/tamgauge.toml`` with both OTAs
 extracted and the other blocks as schematics, at the five corners, unless
-stated; DR20 is covered with all four blocks extracted. The crossings are recorded in doc/crossings.rst.
+stated; DR20 and DR22 to DR28 are covered with all four blocks extracted. The crossings are recorded in doc/crossings.rst.
 
 .. list-table::
    :header-rows: 1
@@ -249,3 +250,68 @@ stated; DR20 is covered with all four blocks extracted. The crossings are record
      - the later gain mode would miss two rows
      - The mode switches part of Cc or raises OTA2's second-stage current.
      - open: the mode is not built, and its rows come with it
+   * - DR22
+     - The cmrr testbench took the common-mode gain from out alone, so
+       vmid's own move (R1's common-mode current into 44 kOhm, 0.9e-3 in
+       every sample) counted against the channel, although the ADC samples
+       out - vmid.
+     - stretch row read on the wrong output
+     - cmrr_db is read on out - vmid, and cmrr_out_db on out alone is
+       printed beside it with the split.
+     - cmrr testbench, 30 samples at five corners; known-answer case
+       cmrr_vmid_against_ratio
+   * - DR23
+     - R3 and R4 on the narrow unit raised e's sigma from 0.117 to 0.154 %.
+     - stretch row met before, missed now
+     - One attempt: R3 and R4 on R1's 0.69 um unit gave e a sigma of
+       0.102 % with every PSRR row and phase margin held, but R4's 48 us
+       body took the wake-up at ss_cold to 306 us and the acquisition time
+       to 184 us. Not kept; the lower network impedance is left to the gain
+       mode.
+     - doc/records/e_sigma_attempt1.rst; cmrr testbench
+   * - DR24
+     - The white floor (190 nV/rtHz at tt) and the whole-band output noise
+       that an unfiltered ADC sample sees were not stated.
+     - the user cannot size the ADC's filter
+     - The noise testbench prints white_floor_input_nv and
+       output_noise_out_vmid_mvrms at every corner, and the datasheet
+       states both.
+     - noise testbench at five corners; two known-answer cases
+   * - DR25
+     - A wide, short divider switch sat in deep triode, read as a margin of
+       -478 mV at ss_cold, and leaked 161 nA at ff_hot in pd.
+     - a met row fails at five corners; hot power-down current
+     - The switch is two pfet_01v8 of 12/4 um in parallel (3.7 to 3.9 kOhm,
+       0.57 to 0.82 mV of drop, 0.22 nA in pd at ff_hot). The margin table
+       counts a device with |Vds| under 5 mV and |Vgs| over 90 % of the
+       supply as a conducting switch, lists it apart, and fails when the
+       count differs from the two that op.sp states for the schematics.
+     - op testbench at five corners; known-answer cases op_switch_weak and
+       op_switch_extra; pd_current testbench at ff_hot
+   * - DR26
+     - Every pd edge kicks the pairs' n-wells, which relaxed through the
+       7.3 MOhm filter in about 60 us; the wake-up read 291 us at ss_cold.
+     - wake_up_time met by 3 % on the schematic
+     - A hold of the wells on vdd until 30 to 47 us after release was tried
+       and read 307.5 us, because OTA2's well is kicked again as its loop
+       leaves slewing. The filter is cut to 1.76 MOhm (6.3 us), and
+       psrr_100khz rechecked.
+     - wake_up testbench at five corners; psrr testbench at five corners
+   * - DR27
+     - The plan said out keeps its charge in pd; it is dragged by Cc and the
+       network pulls out and vmid together.
+     - datasheet claim wrong
+     - The datasheet states where out and vmid drift and that the ADC must
+       not sample during pd. Cases (a) and (c) start from the drifted state.
+     - wake_up testbench, which prints out and vmid at the end of case (c)'s
+       pd; datasheet
+   * - DR28
+     - A dead channel could pass the wake-up by chance of the band, and the
+       power-down current read -0.01 nA at ss_cold.
+     - a fault could pass; a negative figure
+     - Each case's settled level must be 50 times the input within 3 %, and
+       out - vmid must stay in the band over the window's last 100 us. The
+       pd_current testbench tightens abstol until two runs agree within 2 %,
+       averages after 4.3 ms of pd, and fails on a negative average.
+     - wake_up and pd_current testbenches with their known-answer cases;
+       fault open_rearm_wake_up

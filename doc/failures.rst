@@ -615,3 +615,60 @@ Crossings on a drawn network
   ``--schematic``. ``make crossings`` has not been run again since, so
   doc/crossings.rst still holds the record made with the OTA extracted and
   the other blocks as schematics.
+
+Power-down current read through the solver
+------------------------------------------
+
+- Symptom: the pd_current testbench read -0.26 nA at tt after 1 ms of pd,
+  the same at abstol 1e-13 and 1e-14. On the bias block alone the
+  trapezoidal run read 0.9 nA where the operating point gave 37 pA.
+- Cause: two effects. Trapezoidal integration rings through the large gate
+  capacitances behind the supply's 1 Ohm. Then out, vmid, fb1 and v1 float
+  in pd and drift through the network for some ms, and their displacement
+  current into the drains on vdd outweighs the leakage at 1 ms.
+- Fix: the testbench uses Gear, gmin 1e-15, abstol tightened from 1e-13
+  until two runs agree within 2 %, and averages after 4.3 ms of pd, where
+  tt reads 0.045 nA. A negative average still fails the run.
+
+Well hold against the well filter
+---------------------------------
+
+- Symptom: with wake holding both pairs' n-wells on vdd for 30 to 47 us
+  after pd falls, the wake-up read 307.5 us at ss_cold in case (a), against
+  the limit of 300 us, and 245 us at tt (wake_up testbench, four blocks
+  extracted).
+- Cause: the hold kept the wells within 12 mV through the edge, but OTA2's
+  well took a second kick of about 1 mV once its loop came out of slewing,
+  well after the hold let go, and relaxed through the 7.3 MOhm filter with
+  about 60 us. out - vmid follows OTA2's well with a gain near 3. Only a
+  hold of 150 us or more helped (210.7 us at ss_cold).
+- Fix: the hold, its wake delay in the bias block and the wake port were
+  taken out, and the filter was cut to 7 segments (1.76 MOhm, 6.3 us with
+  the same 3.6 pF). The wake-up reads 243.8 us at ss_cold, and psrr_100khz
+  loses about 0.5 dB (24.06 dB at ff_hot_low_supply, psrr testbench).
+
+Wide output unit and the wake-up
+--------------------------------
+
+- Symptom: with R3 and R4 on R1's 0.69 um unit, which brought e's sigma to
+  0.102 %, the wake-up read 306.0 us at ss_cold and the acquisition time
+  184.3 us, against 243.8 and 133.8 us on the narrow unit.
+- Cause: R4's body RC rises from about 12 to 48 us inside OTA2's loop and
+  adds a slow tail to every large step.
+- Fix: R3 and R4 stay on the narrow unit. The attempt is recorded in
+  doc/records/e_sigma_attempt1.rst.
+
+Divider probe below the switch's threshold
+------------------------------------------
+
+- Symptom: with the divider switch in place the noise testbench failed at
+  ss_cold, where the divider's in-circuit term (0.0085 uVrms) stood at half
+  of the estimate by hand (0.0155 uVrms).
+- Cause: the second mid-rail cell that reads the divider ran from 1 V. Its
+  divider switch, a regular pfet with its gate at vss, then had 1 V of gate
+  drive, nearly off at -40 C, and the probe read its channel as part of the
+  upper half.
+- Fix: the probe cell runs from vdd in the noise testbench, the noise plot
+  and the model's mid-rail testbench, and its upper half is read from its
+  supply's level. The two terms agree within 0.8 % at ss_cold (0.01140
+  against 0.01149 uVrms, noise testbench, four blocks extracted).

@@ -17,8 +17,8 @@ vprobe_vmid probe_vmid 0 dc 0
 vprobe_fb2 probe_fb2 0 dc 0
 vprobe_out probe_out 0 dc 0
 xmid_probe probe_supply 0 0 probe_buffer probe_buffer 0 tamgauge_midrail
-vprobe_supply probe_supply 0 dc 1
-vprobe_buffer probe_buffer 0 dc 1
+vprobe_supply probe_supply 0 dc {vdd}
+vprobe_buffer probe_buffer 0 dc {vdd}
 
 .control
 set num_threads=1
@@ -28,7 +28,7 @@ op
 let r2 = 0.1/abs(i(vprobe_fb1))
 let r3 = 0.1/abs(i(vprobe_fb2))
 let divider_current = abs(i(vprobe_supply))
-let divider_upper = (1 - v(xmid_probe.tap))/divider_current
+let divider_upper = (v(probe_supply) - v(xmid_probe.tap))/divider_current
 let divider_lower = v(xmid_probe.tap)/divider_current
 set r2 = "$&r2"
 set r3 = "$&r3"

@@ -11,8 +11,8 @@ iload 0 vmid dc 0 ac 1
 * its buffer unbiased, from its supply current and its labelled tap, with
 * its vmid pins at its supply to keep the output devices' leakage out.
 xmid_probe probe_supply 0 0 probe_buffer probe_buffer 0 tamgauge_midrail
-vprobe_supply probe_supply 0 dc 1
-vprobe_buffer probe_buffer 0 dc 1
+vprobe_supply probe_supply 0 dc {vdd}
+vprobe_buffer probe_buffer 0 dc {vdd}
 rnoise_upper vdd xmid.tap 1g
 gcancel_upper vdd xmid.tap vdd xmid.tap -1n
 rnoise_lower xmid.tap 0 1g
@@ -24,7 +24,7 @@ op
 let ratio = v(vmid)/v(vdd)
 echo "mid_ratio = $&ratio"
 let divider_current = abs(i(vprobe_supply))
-let upper = (1 - v(xmid_probe.tap))/divider_current
+let upper = (v(probe_supply) - v(xmid_probe.tap))/divider_current
 let lower = v(xmid_probe.tap)/divider_current
 set upper = "$&upper"
 set lower = "$&lower"

@@ -341,5 +341,10 @@ case wake_up_worst_first wake_up {standby_delay 1} {
 case wake_up_worst_last wake_up {standby_delay 1.5m standby_level 100} {
     {wake_c_us 240 265} {wake_up_us 240 265} {wake_a_us 205 230}
 }
+# In pd the stand-in's divider stops, so vmid falls to 0 V, and both
+# integrators are pulled to standby_level, which sets out.
+case wake_up_drift wake_up {standby_level 0.5} {
+    {out_in_pd_mv 495 505} {vmid_in_pd_mv -1 1} {difference_in_pd_mv 495 505}
+}
 case wake_up_dead_channel wake_up {ota_transconductance 1e-12} {{absent wake_up_us}}
 case wake_up_gain_off wake_up {gain_arm 40} {{absent wake_up_us}}
