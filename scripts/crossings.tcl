@@ -44,10 +44,6 @@ proc value_of {values row where} {
     return "not run"
 }
 
-proc list_table {title header rows} {
-    return ".. list-table:: $title\n   :header-rows: 1\n\n[list_rows $header $rows]"
-}
-
 proc verdicts {rows} {
     set text ""
     foreach line $rows {
@@ -89,25 +85,16 @@ proc xhigh_scale {temperature} {
 }
 
 # Process, supply, temperature and passives of each corner in a
-# configuration, read from its [[corner]] tables
+# configuration and the files that it includes
 proc corner_settings {config} {
     set settings [dict create]
-    set blocks [lrange [split [string map [list {[[corner]]} \x01] [read_text $config]] \x01] 1 end]
-    foreach block $blocks {
-        # a corner's table ends where the next table begins
-        regexp {^[^\[]*} $block block
-        set entry [dict create res typical]
-        foreach key {name process vdd temp res} {
-            if {[regexp -line "^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?" $block -> value]} {
-                dict set entry $key $value
-            }
-        }
+    foreach entry [toml_tables $config corner] {
         foreach key {name process vdd temp} {
             if {![dict exists $entry $key]} {
                 error "$config: a corner has no $key"
             }
         }
-        dict set settings [dict get $entry name] $entry
+        dict set settings [dict get $entry name] [dict merge {res typical} $entry]
     }
     return $settings
 }
@@ -132,8 +119,8 @@ proc cmrange_section {} {
     append text "1.0 and 1.1 V, so the input common mode is 0.45, 0.5 and 0.55 V\n"
     append text "(``signoff sim $::channel_config channel gain --at bridge_excitation=0.9,1.0,1.1``,\n"
     append text "netlist: $::netlist(cmrange)).\n\n"
-    append text [list_table "Channel error_pct and gain error_pct (%)" \
-        {Corner {channel, 0.45 V} {channel, 0.5 V} {channel, 0.55 V} {gain, 0.45 V} {gain, 0.5 V} {gain, 0.55 V}} $table]
+    append text [list_table {Corner {channel, 0.45 V} {channel, 0.5 V} {channel, 0.55 V} {gain, 0.45 V} {gain, 0.5 V} {gain, 0.55 V}} \
+        $table "Channel error_pct and gain error_pct (%)"]
     append text "\nVerdicts as signoff printed them:\n\n" [verdicts $rows]
     return $text
 }
@@ -177,9 +164,9 @@ proc crossings_section {} {
     append text "(``signoff sim $::crossing_config startup op loop ac gain channel``,\n"
     append text "netlist: $::netlist(corners)). The crossings are these, with the passives\n"
     append text "(res_high_po, res_xhigh_po and MIM) at their typical, high or low card.\n\n"
-    append text [list_table "Crossings" {Crossing Process Supply Temperature Passives} $definitions]
+    append text [list_table {Crossing Process Supply Temperature Passives} $definitions Crossings]
     append text \n
-    append text [list_table "Figures at the crossings" [linsert $corners 0 Figure] $table]
+    append text [list_table [linsert $corners 0 Figure] $table "Figures at the crossings"]
     append text "\nVerdicts as signoff printed them:\n\n" [verdicts $rows]
 
     # network temperature coefficient
@@ -204,8 +191,8 @@ proc crossings_section {} {
     append text "1 + tc1 (T - 25) + tc2 (T - 25)^2, tc1 = -1.47e-3 - 5e-7 rsh and\n"
     append text "tc2 = 2.7e-6 per K, taking rsh as 2 kOhm. The length scale also\n"
     append text "scales the units' body capacitance, which the real coefficient does not.\n\n"
-    append text [list_table "Phase margin with the network scaled (deg)" \
-        {Corner Scale {OTA1, as simulated} {OTA1, scaled} {OTA2, as simulated} {OTA2, scaled}} $table]
+    append text [list_table {Corner Scale {OTA1, as simulated} {OTA1, scaled} {OTA2, as simulated} {OTA2, scaled}} \
+        $table "Phase margin with the network scaled (deg)"]
     append text "\nVerdicts as signoff printed them for the scaled network:\n\n" [verdicts $all_rows]
 
     # extra capacitance on fb1
@@ -235,24 +222,18 @@ if {$mode ni {cmrange crossings}} {
 }
 set section [${mode}_section]
 
-set head "Crossings\n=========\n\n"
-append head "This note is written by scripts/crossings.tcl (``make cmrange`` and\n"
-append head "``make crossings``), not by hand. Its records run outside CI. Every\n"
-append head "figure comes from signoff sim on the netlist named in its section, and\n"
-append head "failures are kept as they came.\n\n"
-set parts [dict create cmrange "" crossings ""]
-if {[file exists $document]} {
-    set old [read_text $document]
+# A missing note starts from its head and two empty sections.
+if {![file exists $document]} {
+    set head "Crossings\n=========\n\n"
+    append head "This note is written by scripts/crossings.tcl (``make cmrange`` and\n"
+    append head "``make crossings``), not by hand. Its records run outside CI. Every\n"
+    append head "figure comes from signoff sim on the netlist named in its section, and\n"
+    append head "failures are kept as they came.\n\n"
     foreach name {cmrange crossings} {
-        if {[regexp ".. $name begin\n\n(.*?).. $name end\n" $old -> body]} {
-            dict set parts $name $body
-        }
+        append head ".. $name begin\n\n.. $name end\n\n"
     }
+    write_text $document $head
 }
-dict set parts $mode "$section\n"
-foreach name {cmrange crossings} {
-    append head ".. $name begin\n\n[dict get $parts $name].. $name end\n\n"
-}
-write_text $document $head
+replace_section $document ".. $mode" "\n$section\n"
 puts "wrote $document"
 exit [expr {$broken > 0}]

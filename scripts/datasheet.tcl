@@ -12,33 +12,15 @@ set corners {tt ss_cold ss_hot ff_hot ff_hot_low_supply}
 set script_name datasheet
 
 # ROWS AND LIMITS
-# The [[spec]] blocks of a configuration and of the files it includes
+# The [[spec]] tables of a configuration
 proc read_specs {path} {
-    if {![file exists $path]} {
-        fail "missing $path"
+    if {[catch {toml_tables $path spec} specs]} {
+        fail $specs
     }
-    set specs {}
-    set current {}
-    set inside 0
-    foreach line [split [read_text $path] \n] {
-        if {[regexp {^include\s*=\s*"([^"]+)"} $line -> included]} {
-            lappend specs {*}[read_specs $included]
-        }
-        if {[regexp {^\s*\[} $line]} {
-            if {$inside} { lappend specs $current }
-            set inside [regexp {^\s*\[\[spec\]\]} $line]
-            set current {}
-            continue
-        }
-        if {$inside && [regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> key value]} {
-            dict set current $key [string trim $value {"}]
-        }
-    }
-    if {$inside} { lappend specs $current }
     return $specs
 }
 
-proc read_values {path} {
+proc run_values {path} {
     if {![file exists $path]} {
         fail "missing $path: run make signoff first"
     }
@@ -122,10 +104,7 @@ proc row_cells {specs values config} {
         if {![llength $entries]} {
             fail "$config: row $name has no values"
         }
-        set typical {}
-        foreach entry $entries {
-            if {[regexp {^tt\M} [lindex $entry 1]]} { lappend typical $entry }
-        }
+        set typical [lsearch -all -inline -index 1 -regexp $entries {^tt\M}]
         lassign [worst $spec $entries] value where
         set unit [expr {[dict exists $spec unit] ? " [dict get $spec unit]" : ""}]
         set typical_text [expr {[llength $typical] ? "[figure_text [lindex [worst $spec $typical] 0]]$unit" : "not run"}]
@@ -172,7 +151,7 @@ proc area_table {blocks} {
         lappend rows [list $block $copies [format %.0f $area] [format %.0f $wiring]]
     }
     lappend rows [list "channel, blocks alone" "" [format %.0f $total] ""]
-    return "\n.. list-table:: Drawn blocks (last signoff run of each block's configuration, extracted)\n   :header-rows: 1\n\n[list_rows {Block Copies {Area (um2)} {Extracted wiring (fF)}} $rows]\n"
+    return "\n[list_table {Block Copies {Area (um2)} {Extracted wiring (fF)}} $rows {Drawn blocks (last signoff run of each block's configuration, extracted)}]\n"
 }
 
 # MODEL FIGURES
@@ -196,35 +175,29 @@ proc model_table {names labels} {
         }
         lappend rows $row
     }
-    return [list_rows [linsert $::corners 0 Figure] $rows]
+    return "\n[list_table [linsert $::corners 0 Figure] $rows]\n"
 }
 
-set channel_specs [read_specs signoff/tamgauge.toml]
-set channel_values [read_values build/signoff/tamgauge/spec/values.csv]
 set blocks {tamgauge_ota tamgauge_bias tamgauge_midrail tamgauge_gain_network}
+set header {Row Limit "Typical (tt)" Worst At From Testbench Configuration}
+set cells [row_cells [read_specs signoff/tamgauge.toml] [run_values build/signoff/tamgauge/spec/values.csv] signoff/tamgauge.toml]
+foreach block $blocks {
+    set config signoff/$block.toml
+    lappend cells {*}[row_cells [read_specs $config] [run_values build/signoff/$block/spec/values.csv] $config]
+}
+set rows "\n[list_table $header $cells]\n"
+
 foreach corner $corners {
     set model($corner) [model_figures $corner]
 }
 
-set header {Row Limit "Typical (tt)" Worst At From Testbench Configuration}
-set cells [row_cells $channel_specs $channel_values signoff/tamgauge.toml]
-foreach block $blocks {
-    set config signoff/$block.toml
-    lappend cells {*}[row_cells [read_specs $config] [read_values build/signoff/$block/spec/values.csv] $config]
-}
-set rows "\n.. list-table::\n   :header-rows: 1\n\n[list_rows $header $cells]\n"
-
-set agreement "\n.. list-table::\n   :header-rows: 1\n\n"
-append agreement [model_table \
+set agreement [model_table \
     {bw_khz bw_transistors_khz bw_error_signed_pct bw_estimate_khz bw_estimate_error_signed_pct noise_uvrms noise_transistors_uvrms noise_error_signed_pct gain gain_transistors gain_error_signed_pct} \
     {"bandwidth, model (kHz)" "bandwidth, transistors (kHz)" "bandwidth error (%)" "GBW of OTA2 over its noise gain (kHz)" "its error (%)" "noise, model (uVrms)" "noise, transistors (uVrms)" "noise error (%)" "gain, model" "gain, transistors" "gain error (%)"}]
-append agreement \n
 
-set parameters "\n.. list-table::\n   :header-rows: 1\n\n"
-append parameters [model_table \
+set parameters [model_table \
     {a0_ota1_db gbw_ota1_khz pole2_ota1_khz a0_ota2_db gbw_ota2_khz pole2_ota2_khz white_ota1_nv corner_ota1_hz exponent_ota1 white_ota2_nv corner_ota2_hz exponent_ota2 r1_mohm r2_mohm r3_mohm r4_mohm c1_pf c2_pf c3_pf c4_pf c_across1_pf cf_pf c_across3_pf c_across4_pf c_fb1_pf c_fb2_pf c_input_pf mid_ratio r_mid_kohm} \
     {"OTA1 A0 (dB)" "OTA1 GBW (kHz)" "OTA1 second pole (kHz)" "OTA2 A0 (dB)" "OTA2 GBW (kHz)" "OTA2 second pole (kHz)" "OTA1 white noise (nV/rtHz)" "OTA1 1/f corner (Hz)" "OTA1 1/f exponent" "OTA2 white noise (nV/rtHz)" "OTA2 1/f corner (Hz)" "OTA2 1/f exponent" "R1 (MOhm)" "R2 (MOhm)" "R3 (MOhm)" "R4 (MOhm)" "R1 body (pF)" "R2 body (pF)" "R3 body (pF)" "R4 body (pF)" "Capacitor across R1 (pF)" "Cf (pF)" "Capacitor across R3 (pF)" "Capacitor across R4 (pF)" "fb1 to vss (pF)" "fb2 to vss (pF)" "OTA input (pF)" "vmid / vdd" "buffer output (kOhm)"}]
-append parameters \n
 
 # SECTIONS
 if {[catch {

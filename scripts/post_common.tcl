@@ -40,9 +40,9 @@ proc replace_section {path name text} {
     write_text $path "[string range $document 0 [expr {$begin - 1}]]$text[string range $document $end end]"
 }
 
-# The rows of an RST list-table, the header first
-proc list_rows {header rows} {
-    set table ""
+# An RST list-table, with a title if one is given
+proc list_table {header rows {title ""}} {
+    set table ".. list-table::[expr {$title eq "" ? "" : " $title"}]\n   :header-rows: 1\n\n"
     foreach row [linsert $rows 0 $header] {
         append table "   * - [lindex $row 0]\n"
         foreach cell [lrange $row 1 end] {
@@ -138,6 +138,26 @@ proc group_power {groups devices scale parts} {
 }
 
 # SIGNOFF RUNS
+# The [[KIND]] tables of a configuration and of the files that it includes, in
+# file order, each as a dict of its keys with the quotes taken off the values
+proc toml_tables {path kind} {
+    set tables {}
+    set inside 0
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^include\s*=\s*"([^"]+)"} $line -> included]} {
+            lappend tables {*}[toml_tables $included $kind]
+        } elseif {[regexp {^\s*\[} $line]} {
+            if {$inside} { lappend tables $table }
+            set inside [regexp "^\\s*\\\[\\\[$kind\\\]\\\]" $line]
+            set table {}
+        } elseif {$inside && [regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> key value]} {
+            dict set table $key [string trim $value {"}]
+        }
+    }
+    if {$inside} { lappend tables $table }
+    return $tables
+}
+
 # The rows of a run's spec/values.csv as {row where value unit netlist}
 proc read_spec_values {path} {
     package require csv
