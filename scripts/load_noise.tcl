@@ -76,10 +76,6 @@ proc split_groups {values} {
         [group_power $::groups $devices $gain {^(?!1overf$|total$)}]]
 }
 
-proc total {power} {
-    return [tcl::mathop::+ {*}[dict values $power]]
-}
-
 # RUNS
 file delete -force $work
 foreach {case shorted} {degenerated 0 undegenerated 1} {
@@ -95,10 +91,10 @@ foreach {case shorted} {degenerated 0 undegenerated 1} {
     set result($case) [dict create \
         degeneration_mv [expr {[model_fit::figure $figures degeneration_v $case]*1e3}] \
         total_1hz [expr {$density_1hz*1e9}] \
-        flicker_1hz [expr {sqrt([total $flicker_1hz])*1e9}] \
+        flicker_1hz [expr {sqrt([tcl::mathop::+ {*}[dict values $flicker_1hz]])*1e9}] \
         load_flicker_1hz [expr {sqrt([dict get $flicker_1hz load])*1e9}] \
         pair_flicker_1hz [expr {sqrt([dict get $flicker_1hz pair])*1e9}] \
-        white [expr {sqrt([total $white_1khz])*1e9}] \
+        white [expr {sqrt([tcl::mathop::+ {*}[dict values $white_1khz]])*1e9}] \
         load_white [expr {sqrt([dict get $white_1khz load])*1e9}] \
         degeneration_white [expr {sqrt([dict get $white_1khz degeneration])*1e9}] \
         pair_white [expr {sqrt([dict get $white_1khz pair])*1e9}] \
@@ -130,8 +126,7 @@ foreach {key label format} $rows {
     lappend table $line
 }
 set text "\n.. This table is written by scripts/load_noise.tcl (make load-noise).\n\n"
-append text ".. list-table::\n   :header-rows: 1\n\n"
-append text [list_rows {"Figure, input-referred" "Degenerated (design)" "Resistors shorted"} $table]\n
+append text [list_table {"Figure, input-referred" "Degenerated (design)" "Resistors shorted"} $table]\n
 if {[catch {replace_section $document ".. load noise" $text} message]} {
     fail $message
 }
