@@ -73,26 +73,16 @@ foreach number [lsort -integer [dict keys $samples]] {
 }
 
 # WORST SAMPLE
-# The lowest CMRR; a tie goes to the lower sample number.
+# The lowest CMRR. The samples are in rising order and lsort is stable, so a
+# tie goes to the lower sample number, and a tie of terms to the first.
 proc lowest {values name} {
-    set worst ""
-    dict for {number found} $values {
-        if {$worst eq "" || [dict get $found $name] < [dict get $values $worst $name]} {
-            set worst $number
-        }
-    }
-    return $worst
+    set pairs [lmap {number found} $values {list $number [dict get $found $name]}]
+    return [lindex [lsort -real -index 1 $pairs] 0 0]
 }
 set worst [lowest $values cmrr_db]
 set worst_out [lowest $values cmrr_out_db]
-set dominant ""
-foreach name $terms {
-    set size [expr {abs([dict get $values $worst $name])}]
-    if {$dominant eq "" || $size > $largest} {
-        set dominant $name
-        set largest $size
-    }
-}
+set sizes [lmap name $terms {list $name [expr {abs([dict get $values $worst $name])}]}]
+set dominant [lindex [lsort -real -decreasing -index 1 $sizes] 0 0]
 
 # REPORT
 puts "cmrr_samples: [lindex $corners 0], worst sample $worst, dominated by $dominant"
@@ -104,29 +94,16 @@ foreach name $figures {
 puts "least_cmrr_out_sample = $worst_out"
 puts "least_cmrr_out_db = [dict get $values $worst_out cmrr_out_db]"
 foreach name $figures {
-    set column {}
-    dict for {number found} $values {
-        lappend column [dict get $found $name]
-    }
+    set column [lmap found [dict values $values] {dict get $found $name}]
     puts "median_$name = [median $column]"
     if {$name in $terms || $name in {common_gain common_gain_out vmid_term_out}} {
-        set sizes {}
-        foreach value $column {
-            lappend sizes [expr {abs($value)}]
-        }
-        puts "median_abs_$name = [median $sizes]"
+        puts "median_abs_$name = [median [lmap value $column {expr {abs($value)}}]]"
     }
 }
 
 # e's sigma over the samples, about their own mean
-set errors {}
-dict for {number found} $values {
-    lappend errors [dict get $found ratio_error_pct]
-}
+set errors [lmap found [dict values $values] {dict get $found ratio_error_pct}]
 set mean [expr {[tcl::mathop::+ {*}$errors] / [llength $errors]}]
-set squares 0.0
-foreach error $errors {
-    set squares [expr {$squares + ($error - $mean) ** 2}]
-}
+set squares [tcl::mathop::+ 0.0 {*}[lmap error $errors {expr {($error - $mean) ** 2}}]]
 set sigma [expr {[llength $errors] > 1 ? sqrt($squares / ([llength $errors] - 1)) : 0.0}]
 puts "sigma_ratio_error_pct = [format %.6g $sigma]"

@@ -80,14 +80,8 @@ foreach device $::added {
 # BAND FROM 0.1 TO 10 HZ
 set total [dict get $band inoise_total]
 set power [group_power $groups $band_devices 1.0 {^total$}]
-set sum 0.0
-set resistors 0.0
-dict for {group value} $power {
-    set sum [expr {$sum + $value}]
-    if {$group in $resistor_groups} {
-        set resistors [expr {$resistors + $value}]
-    }
-}
+set sum [tcl::mathop::+ {*}[dict values $power]]
+set resistors [tcl::mathop::+ {*}[lmap group $resistor_groups {dict get $power $group}]]
 # The shares must add up to ngspice's own total.
 if {abs(sqrt($sum)/$total - 1) > 1e-3} {
     fail "device shares add to [expr {sqrt($sum)}] V, ngspice's total is $total V"
@@ -112,10 +106,7 @@ foreach group {network divider} {
 set gain [expr {[dict get $white onoise_spectrum]/[dict get $white inoise_spectrum]}]
 set floor [dict get $white inoise_spectrum]
 set power [group_power $groups $white_devices $gain {^total$}]
-set resistors 0.0
-foreach group $resistor_groups {
-    set resistors [expr {$resistors + [dict get $power $group]}]
-}
+set resistors [tcl::mathop::+ {*}[lmap group $resistor_groups {dict get $power $group}]]
 set flicker [tcl::mathop::+ {*}[dict values [group_power $groups $white_devices $gain {^1overf$}]]]
 foreach group {transistors ota_resistors bias_resistors network divider} {
     report white_${group}_nv [expr {sqrt([dict get $power $group])*1e9}]

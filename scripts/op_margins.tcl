@@ -25,10 +25,7 @@ set off_share 0.01
 set switch_vds 0.005
 set switch_gate_share 0.9
 
-proc fail {message} {
-    puts stderr "op_margins: $message"
-    exit 1
-}
+set script_name op_margins
 
 source [file join [file dirname [info script]] post_common.tcl]
 set log [post_log $argv]
@@ -55,27 +52,19 @@ set off_current [expr {$off_share * $reference * 1e-6}]
 
 # TABLE
 # Each table holds a device row, a model row and one row a parameter.
-set devices {}
-set vds {}
-set vdsat {}
-set vgs {}
-set current {}
+array set table {device {} vds {} vdsat {} vgs {} id {}}
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
-    switch -- [lindex $words 0] {
-        device { lappend devices {*}[lrange $words 1 end] }
-        vds { lappend vds {*}[lrange $words 1 end] }
-        vdsat { lappend vdsat {*}[lrange $words 1 end] }
-        vgs { lappend vgs {*}[lrange $words 1 end] }
-        id { lappend current {*}[lrange $words 1 end] }
+    if {[info exists table([lindex $words 0])]} {
+        lappend table([lindex $words 0]) {*}[lrange $words 1 end]
     }
 }
-if {![llength $devices]} {
+if {![llength $table(device)]} {
     fail "no margin table in $log"
 }
-foreach {row values} [list vds $vds vdsat $vdsat vgs $vgs id $current] {
-    if {[llength $values] != [llength $devices]} {
-        fail "table rows disagree: [llength $devices] devices, [llength $values] $row"
+foreach row {vds vdsat vgs id} {
+    if {[llength $table($row)] != [llength $table(device)]} {
+        fail "table rows disagree: [llength $table(device)] devices, [llength $table($row)] $row"
     }
 }
 
@@ -84,7 +73,7 @@ set switches {}
 foreach {block prefix} $blocks {
     set least ""
     set off 0
-    foreach device $devices drain $vds saturation $vdsat gate $vgs flow $current {
+    foreach device $table(device) drain $table(vds) saturation $table(vdsat) gate $table(vgs) flow $table(id) {
         if {[string first $prefix $device] != 0} continue
         foreach value [list $drain $saturation $gate $flow] {
             if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
