@@ -60,26 +60,11 @@ if {[catch {
     set c_input [model_fit::input_capacitance [table input_admittance.dat 3]]
 
     simulate network benches/model/network.sp [list ".param c_input=$c_input"]
-    set ports {vfirst vfeedback1 vmid vfeedback2 vout vsubstrate}
-    set matrix {}
-    foreach port $ports {
-        set row [lindex [table network_$port.dat 18] 0]
-        set column {}
-        foreach k {0 1 2 3 4 5} {
-            lappend column [lrange $row [expr {3*$k + 1}] [expr {3*$k + 2}]]
-        }
-        lappend matrix $column
-    }
-    # Each file is one driven port, so the rows above are columns of Y.
-    set admittance {}
-    foreach i {0 1 2 3 4 5} {
-        set row {}
-        foreach j {0 1 2 3 4 5} {
-            lappend row [lindex $matrix $j $i]
-        }
-        lappend admittance $row
-    }
-    set network [model_fit::network [lindex [table network_vout.dat 18] 0 0] $admittance]
+    # Each file is one driven port, so its row of {f re im} triples is a
+    # column of Y.
+    set columns [lmap port {vfirst vfeedback1 vmid vfeedback2 vout vsubstrate} {lindex [table network_$port.dat 18] 0}]
+    set admittance [lmap i {1 4 7 10 13 16} {lmap column $columns {lrange $column $i [expr {$i + 1}]}}]
+    set network [model_fit::network [lindex $columns 4 0] $admittance]
 
     foreach ota {ota1 ota2} {
         file mkdir [file join $run $ota]

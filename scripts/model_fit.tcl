@@ -174,19 +174,18 @@ proc model_fit::ota {rows} {
     set frequencies {}
     set magnitudes {}
     set phases {}
-    set unwrap 0
     foreach row $rows {
         if {[llength $row] < 6} {
             error "OTA: row of [llength $row] columns, 6 needed"
         }
-        lassign $row f re im - beta_re beta_im
+        lassign $row f re im
         lappend frequencies $f
         lappend magnitudes [magnitude [list $re $im]]
-        set angle [expr {[phase [list $re $im]] + $unwrap}]
+
+        # unwrapped to within half a turn of the last phase
+        set angle [phase [list $re $im]]
         if {[llength $phases]} {
-            set previous [lindex $phases end]
-            while {$angle - $previous > $pi} { set angle [expr {$angle - 2*$pi}]; set unwrap [expr {$unwrap - 2*$pi}] }
-            while {$angle - $previous < -$pi} { set angle [expr {$angle + 2*$pi}]; set unwrap [expr {$unwrap + 2*$pi}] }
+            set angle [expr {$angle - 2*$pi*round(($angle - [lindex $phases end])/(2*$pi))}]
         }
         lappend phases $angle
     }

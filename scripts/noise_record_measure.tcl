@@ -14,11 +14,7 @@ proc noise_record::number {value where} {
 }
 
 proc noise_record::column {rows index} {
-    set values {}
-    foreach row $rows {
-        lappend values [lindex $row $index]
-    }
-    return $values
+    return [lmap row $rows {lindex $row $index}]
 }
 
 # RECORD FIGURES
@@ -27,15 +23,8 @@ proc noise_record::rms {values} {
     if {[llength $values] < 2} {
         error "a record of [llength $values] samples has no rms"
     }
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + [number $value record]}]
-    }
-    set mean [expr {$sum/[llength $values]}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean)**2}]
-    }
+    set mean [expr {[tcl::mathop::+ {*}[lmap value $values {number $value record}]]/[llength $values]}]
+    set squares [tcl::mathop::+ {*}[lmap value $values {expr {($value - $mean)**2}}]]
     return [expr {sqrt($squares/[llength $values])}]
 }
 
