@@ -11,14 +11,11 @@ source [file join [file dirname [info script]] post_common.tcl]
 
 proc median {values} {
     set sorted [lsort -real $values]
-    set count [llength $sorted]
-    set middle [expr {$count / 2}]
-    if {$count % 2} {
-        set value [lindex $sorted $middle]
-    } else {
-        set value [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
+    set middle [expr {[llength $sorted] / 2}]
+    if {[llength $sorted] % 2} {
+        return [format %.6g [lindex $sorted $middle]]
     }
-    format %.6g $value
+    return [format %.6g [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]]
 }
 
 if {$argc != 1} {

@@ -35,10 +35,6 @@ proc run_values {path} {
     return $values
 }
 
-proc figure_text {value} {
-    return [format %.4g $value]
-}
-
 proc limit_text {spec} {
     set unit [expr {[dict exists $spec unit] ? " [dict get $spec unit]" : ""}]
     if {[dict exists $spec min] && [dict exists $spec max]} {
@@ -107,9 +103,9 @@ proc row_cells {specs values config} {
         set typical [lsearch -all -inline -index 1 -regexp $entries {^tt\M}]
         lassign [worst $spec $entries] value where
         set unit [expr {[dict exists $spec unit] ? " [dict get $spec unit]" : ""}]
-        set typical_text [expr {[llength $typical] ? "[figure_text [lindex [worst $spec $typical] 0]]$unit" : "not run"}]
+        set typical_text [expr {[llength $typical] ? "[format %.4g [lindex [worst $spec $typical] 0]]$unit" : "not run"}]
         set bench [lindex [split [dict get $spec figure] .] 0]
-        lappend rows [list $name [limit_text $spec] $typical_text "[figure_text $value]$unit" $where [source_text $spec $config] $bench $config]
+        lappend rows [list $name [limit_text $spec] $typical_text "[format %.4g $value]$unit" $where [source_text $spec $config] $bench $config]
     }
     return $rows
 }
@@ -171,7 +167,7 @@ proc model_table {names labels} {
             if {[catch {model_fit::figure $::model($corner) $name "model at $corner"} value]} {
                 fail $value
             }
-            lappend row [figure_text $value]
+            lappend row [format %.4g $value]
         }
         lappend rows $row
     }

@@ -93,16 +93,14 @@ proc array_pattern {units} {
 proc walk {chain reverse} {
     if {$reverse} {set chain [lreverse $chain]}
     set walked {}
-    set place 1
     foreach unit $chain {
         lassign $unit instance from to
         if {$reverse} {lassign [list $to $from] from to}
-        if {$place % 2} {
-            lappend walked [list $instance $from $to]
-        } else {
+        if {[llength $walked] % 2} {
             lappend walked [list $instance $to $from]
+        } else {
+            lappend walked [list $instance $from $to]
         }
-        incr place
     }
     return $walked
 }
@@ -185,11 +183,9 @@ close $out
 
 # ORDER OF THE ARRAYS
 set feedback_a [walk $r1 1]
-set feedback_b {}
-foreach chain $r2 {lappend feedback_b {*}[walk $chain 0]}
+set feedback_b [concat {*}[lmap chain $r2 {walk $chain 0}]]
 set output_a [walk $r4 0]
-set output_b {}
-foreach chain $r3 {lappend output_b {*}[walk $chain 1]}
+set output_b [concat {*}[lmap chain $r3 {walk $chain 1}]]
 set pattern [array_pattern [expr {2 * $series_units}]]
 
 set out [open [lindex $argv 1] w]

@@ -92,16 +92,6 @@ proc model_fit::phase {z} {
     return [expr {atan2($im, $re)}]
 }
 
-proc model_fit::divide {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set d [expr {$br*$br + $bi*$bi}]
-    if {$d == 0} {
-        error "division by zero"
-    }
-    return [list [expr {($ar*$br + $ai*$bi)/$d}] [expr {($ai*$br - $ar*$bi)/$d}]]
-}
-
 # CROSSINGS
 # First frequency where values fall through level, interpolated in log
 # frequency and in log values, or in the values themselves with scale linear
@@ -142,15 +132,6 @@ proc model_fit::value_at {frequencies values frequency} {
         }
     }
     error "frequency $frequency outside the table"
-}
-
-# -3 dB frequency against the magnitude at the first frequency.
-proc model_fit::bandwidth {frequencies magnitudes} {
-    set reference [lindex $magnitudes 0]
-    if {$reference <= 0} {
-        error "no gain at the first frequency"
-    }
-    return [falling_crossing $frequencies $magnitudes [expr {$reference/sqrt(2.0)}]]
 }
 
 # Signed error of a figure against its reference, in %.

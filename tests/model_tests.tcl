@@ -41,18 +41,30 @@ proc sweep {{start 0.1} {stop 1e8}} {
     return $frequencies
 }
 
+# COMPLEX QUOTIENT
+proc quotient {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br*$br + $bi*$bi}]
+    if {$d == 0} {
+        error "division by zero"
+    }
+    return [list [expr {($ar*$br + $ai*$bi)/$d}] [expr {($ai*$br - $ar*$bi)/$d}]]
+}
+
 # BANDWIDTH
-# One pole of known corner, read back within 1 %, for two corners
+# One pole of known corner, read back within 1 % at its -3 dB crossing, for
+# two corners
 foreach corner {7.0e3 1.3e3} {
     set frequencies [sweep 1 1e6]
     set magnitudes {}
     foreach f $frequencies {
         lappend magnitudes [expr {50.0/sqrt(1 + pow($f/$corner, 2))}]
     }
-    set measured [model_fit::bandwidth $frequencies $magnitudes]
+    set measured [model_fit::falling_crossing $frequencies $magnitudes [expr {50.0/sqrt(2.0)}]]
     check "one pole at $corner Hz" [near $measured $corner 0.01] "read $measured"
 }
-check "flat response has no -3 dB point" [fails {model_fit::bandwidth {1 10 100} {50 50 50}}]
+check "flat response has no -3 dB point" [fails {model_fit::falling_crossing {1 10 100} {50 50 50} [expr {50.0/sqrt(2.0)}]}]
 
 # ERROR AGAINST THE TRANSISTORS
 # Unequal bandwidths in both orders: the sign follows the model
@@ -75,7 +87,7 @@ foreach {a0 gbw pole2 feedback} {1e4 300e3 1.2e6 0.98  6e4 312e3 0.9e6 0.02} {
         set re2 1.0; set im2 [expr {$f/$pole2}]
         set dre [expr {$re1*$re2 - $im1*$im2}]
         set dim [expr {$re1*$im2 + $im1*$re2}]
-        lassign [model_fit::divide [list $a0 0] [list $dre $dim]] re im
+        lassign [quotient [list $a0 0] [list $dre $dim]] re im
         lappend rows [list $f $re $im $f $feedback 0.0]
     }
     set fit [model_fit::ota $rows]
@@ -147,8 +159,8 @@ proc arm {r body lumped omega sections} {
         set matrix [chain $matrix [expr {$k < $sections ? $inner : $end}]]
     }
     lassign $matrix a b - -
-    set self [sum [model_fit::divide $a $b] [list 0.0 [expr {$omega*$lumped}]]]
-    set across [sum [negative [model_fit::divide {1.0 0.0} $b]] [list 0.0 [expr {-$omega*$lumped}]]]
+    set self [sum [quotient $a $b] [list 0.0 [expr {$omega*$lumped}]]]
+    set across [sum [negative [quotient {1.0 0.0} $b]] [list 0.0 [expr {-$omega*$lumped}]]]
     return [list $self $across]
 }
 
