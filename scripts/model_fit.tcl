@@ -92,16 +92,6 @@ proc model_fit::phase {z} {
     return [expr {atan2($im, $re)}]
 }
 
-proc model_fit::divide {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set d [expr {$br*$br + $bi*$bi}]
-    if {$d == 0} {
-        error "division by zero"
-    }
-    return [list [expr {($ar*$br + $ai*$bi)/$d}] [expr {($ai*$br - $ar*$bi)/$d}]]
-}
-
 # CROSSINGS
 # First frequency where values fall through level, interpolated in log
 # frequency and in log values, or in the values themselves with scale linear
@@ -144,15 +134,6 @@ proc model_fit::value_at {frequencies values frequency} {
     error "frequency $frequency outside the table"
 }
 
-# -3 dB frequency against the magnitude at the first frequency.
-proc model_fit::bandwidth {frequencies magnitudes} {
-    set reference [lindex $magnitudes 0]
-    if {$reference <= 0} {
-        error "no gain at the first frequency"
-    }
-    return [falling_crossing $frequencies $magnitudes [expr {$reference/sqrt(2.0)}]]
-}
-
 # Signed error of a figure against its reference, in %.
 proc model_fit::error_pct {value reference} {
     if {![finite $value] || ![finite $reference]} {
@@ -174,19 +155,18 @@ proc model_fit::ota {rows} {
     set frequencies {}
     set magnitudes {}
     set phases {}
-    set unwrap 0
     foreach row $rows {
         if {[llength $row] < 6} {
             error "OTA: row of [llength $row] columns, 6 needed"
         }
-        lassign $row f re im - beta_re beta_im
+        lassign $row f re im
         lappend frequencies $f
         lappend magnitudes [magnitude [list $re $im]]
-        set angle [expr {[phase [list $re $im]] + $unwrap}]
+
+        # unwrapped to within half a turn of the last phase
+        set angle [phase [list $re $im]]
         if {[llength $phases]} {
-            set previous [lindex $phases end]
-            while {$angle - $previous > $pi} { set angle [expr {$angle - 2*$pi}]; set unwrap [expr {$unwrap - 2*$pi}] }
-            while {$angle - $previous < -$pi} { set angle [expr {$angle + 2*$pi}]; set unwrap [expr {$unwrap + 2*$pi}] }
+            set angle [expr {$angle - 2*$pi*round(($angle - [lindex $phases end])/(2*$pi))}]
         }
         lappend phases $angle
     }
