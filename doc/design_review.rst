@@ -160,7 +160,8 @@ stated; DR20 and DR22 to DR28 are covered with all four blocks extracted. The cr
        follows it only within the channel's lag, and each pair's n-well
        couples into fb1 or fb2 through its gate-to-body capacitance.
      - supply rejection that no row saw
-     - The wells take vdd through an RC filter (7.3 MOhm, 3.6 pF), R3 equals
+     - The wells take vdd through an RC filter (7.3 MOhm, 3.6 pF, cut to
+       1.76 MOhm by DR26), R3 equals
        R2 and carries a copy of Cf (with 1/49 of it across R4) so that the two
        wells' currents cancel in size and phase, and xcbal across R1 balances
        the network's lag.

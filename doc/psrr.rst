@@ -81,7 +81,10 @@ The first repair filtered the wells and set the network's balance:
 
 - The pair's n-well takes vdd through 7.3 MOhm of res_xhigh_po_0p35 and
   3.6 pF of MIM, a pole near 6 kHz. Only the well's leakage flows in the
-  resistor.
+  resistor. The power-down mode later cut the string to 1.76 MOhm (a pole
+  near 25 kHz), because every pd edge kicks the well and its relaxation
+  entered the wake-up time. psrr_100khz lost about 0.5 dB (24.06 dB at
+  ff_hot_low_supply, four blocks extracted).
 - R3 was made equal to R2 (1 MOhm) so that the wells' currents cancel.
 - xcbal (fb1 to vmid) gives R1 the lead of R2 Cf and of R1's own body.
 
