@@ -45,7 +45,10 @@ proc simulate {bench corners} {
         }
     }
     set where [expr {[llength $corners] == 1 ? [lindex $corners 0] : "[llength $corners] corners"}]
-    set netlist [expr {[llength $extracted] ? "[join $extracted {, }] extracted, other blocks schematic" : "every block schematic"}]
+    set netlist [expr {[llength $extracted] ? "[join $extracted {, }] extracted" : "every block schematic"}]
+    if {[llength $extracted] && [llength $extracted] < [dict size $::labels]} {
+        append netlist ", other blocks schematic"
+    }
     set ::footnote($bench) "signoff sim $::config $bench, $where, $netlist"
 }
 
@@ -219,6 +222,35 @@ plot '$path' skip 1 using (\$1*1e6):2 with lines lw 2 lc rgb '#1f4e9a' title 'co
 "
 }
 
+# WAKE-UP
+# Distance of out - vmid from each case's settled level after pd falls,
+# against the 0.25 mV band, at the corner where the wake-up is slowest
+proc wake_up_plot {corner} {
+    simulate wake_up_curve $corner
+    set path [curve wake_up_curve $corner]
+    set curves {}
+    foreach case {a b c} release {1e-3 1.701e-3 4.5e-3} colour {#1f4e9a #e69f00 #c0392b} label {
+        "(a) pd from the supply ramp" "(b) 1 us pulse" "(c) 2 ms pd"
+    } {
+        set level [figure wake_up_curve $corner level_${case}_mv]
+        set window "(\$1 >= $release && \$1 < $release + 700e-6)"
+        lappend curves "'$path' skip 1 using ($window ? (\$1 - $release)*1e6 : 1/0):(abs(\$2 - $level)) with lines lw 2 lc rgb '$colour' title '$label'"
+    }
+    draw plot_wake_up "
+set title 'out - vmid after pd falls, distance from its settled level, $corner, +10 mV of input' noenhanced
+set logscale y
+set xrange \[0:500\]
+set yrange \[1e-3:2e3\]
+set format y '10^{%L}'
+set xlabel 'Time from pd falling (us)'
+set ylabel 'Distance from the settled level (mV)'
+set bmargin 5
+set key top right noenhanced
+[footnote wake_up_curve]
+plot [join $curves {, }], 0.25 with lines dt 2 lc rgb '#808080' title '0.25 mV band'
+"
+}
+
 # SUPPLY REJECTION
 # The floor is the channel's own lag in following vmid, which carries half of
 # vdd's ripple: PSRR = 100 BW/f, drawn from the ac testbench's bandwidth.
@@ -311,4 +343,5 @@ response_plot
 loop_plot
 startup_plot
 psrr_plot
+wake_up_plot ss_hot
 model_plot
