@@ -1,4 +1,4 @@
-tamgauge pd_current: supply current after 1 ms of power-down
+tamgauge pd_current: supply current after 4.3 ms of power-down
 .include benches/bridge.spice
 .include spice/tamgauge_channel.spice
 

@@ -51,5 +51,4 @@ xinvert_n pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 p
 xpgate_off pgate pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular vth and long for pA on pgate when off
 xngate_off ngate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular vth and long for pA on ngate when off
 
-
 .ends
